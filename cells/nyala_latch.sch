@@ -1,0 +1,162 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out once by a short script and edited as the source since.} -300 -600 0 0 0.2 0.2 {}
+T {------------------------------------------------------------
+nyala_latch.sch  StrongARM comparator with SR latch
+------------------------------------------------------------} -300 -560 0 0 0.3 0.3 {}
+C {ipin.sym} -300 -460 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -440 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 -420 0 0 {name=p3 lab=strobe}
+C {opin.sym} -300 -400 0 0 {name=p4 lab=q}
+C {opin.sym} -300 -380 0 0 {name=p5 lab=qb}
+C {iopin.sym} -300 -360 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 -340 0 0 {name=p7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=tail}
+C {lab_pin.sym} 220 -370 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 180 -400 0 0 {name=l3 lab=strobe}
+C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
+T {w=2u tail: 1 mV resolves in under 1 ns at tt} 240 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=MI1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -430 0 1 {name=l5 lab=dp}
+C {lab_pin.sym} 540 -370 0 1 {name=l6 lab=tail}
+C {lab_pin.sym} 500 -400 0 0 {name=l7 lab=inp}
+C {lab_pin.sym} 540 -400 0 1 {name=l8 lab=vss}
+T {input pair, L=0.26u for lower offset} 560 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -400 0 0 {name=MI2 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 -430 0 1 {name=l9 lab=dn}
+C {lab_pin.sym} 860 -370 0 1 {name=l10 lab=tail}
+C {lab_pin.sym} 820 -400 0 0 {name=l11 lab=inn}
+C {lab_pin.sym} 860 -400 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -400 0 0 {name=MX1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -430 0 1 {name=l13 lab=xa}
+C {lab_pin.sym} 1180 -370 0 1 {name=l14 lab=dp}
+C {lab_pin.sym} 1140 -400 0 0 {name=l15 lab=xb}
+C {lab_pin.sym} 1180 -400 0 1 {name=l16 lab=vss}
+T {w=1u regenerative NMOS} 1200 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -400 0 0 {name=MX2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 -430 0 1 {name=l17 lab=xb}
+C {lab_pin.sym} 1500 -370 0 1 {name=l18 lab=dn}
+C {lab_pin.sym} 1460 -400 0 0 {name=l19 lab=xa}
+C {lab_pin.sym} 1500 -400 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -400 0 0 {name=MY1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -430 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 1820 -370 0 1 {name=l22 lab=xa}
+C {lab_pin.sym} 1780 -400 0 0 {name=l23 lab=xb}
+C {lab_pin.sym} 1820 -400 0 1 {name=l24 lab=vdd}
+T {w=1u regenerative PMOS} 1840 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=MY2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -230 0 1 {name=l25 lab=vdd}
+C {lab_pin.sym} 220 -170 0 1 {name=l26 lab=xb}
+C {lab_pin.sym} 180 -200 0 0 {name=l27 lab=xa}
+C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -230 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 540 -170 0 1 {name=l30 lab=xa}
+C {lab_pin.sym} 500 -200 0 0 {name=l31 lab=strobe}
+C {lab_pin.sym} 540 -200 0 1 {name=l32 lab=vdd}
+T {w=0.5u precharge of all four nodes, no memory} 560 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -230 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 860 -170 0 1 {name=l34 lab=xb}
+C {lab_pin.sym} 820 -200 0 0 {name=l35 lab=strobe}
+C {lab_pin.sym} 860 -200 0 1 {name=l36 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -200 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -230 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 1180 -170 0 1 {name=l38 lab=dp}
+C {lab_pin.sym} 1140 -200 0 0 {name=l39 lab=strobe}
+C {lab_pin.sym} 1180 -200 0 1 {name=l40 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -200 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 -230 0 1 {name=l41 lab=vdd}
+C {lab_pin.sym} 1500 -170 0 1 {name=l42 lab=dn}
+C {lab_pin.sym} 1460 -200 0 0 {name=l43 lab=strobe}
+C {lab_pin.sym} 1500 -200 0 1 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MNBA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -230 0 1 {name=l45 lab=xab}
+C {lab_pin.sym} 1820 -170 0 1 {name=l46 lab=vss}
+C {lab_pin.sym} 1780 -200 0 0 {name=l47 lab=xa}
+C {lab_pin.sym} 1820 -200 0 1 {name=l48 lab=vss}
+T {small buffers, same load on xa and xb in either state} 1840 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPBA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} 220 30 0 1 {name=l50 lab=xab}
+C {lab_pin.sym} 180 0 0 0 {name=l51 lab=xa}
+C {lab_pin.sym} 220 0 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MNBB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 1 {name=l53 lab=xbb}
+C {lab_pin.sym} 540 30 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 500 0 0 0 {name=l55 lab=xb}
+C {lab_pin.sym} 540 0 0 1 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MPBB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -30 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 860 30 0 1 {name=l58 lab=xbb}
+C {lab_pin.sym} 820 0 0 0 {name=l59 lab=xb}
+C {lab_pin.sym} 860 0 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MNBA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -30 0 1 {name=l61 lab=sb}
+C {lab_pin.sym} 1180 30 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1140 0 0 0 {name=l63 lab=xab}
+C {lab_pin.sym} 1180 0 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=MPBA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 1 {name=l65 lab=vdd}
+C {lab_pin.sym} 1500 30 0 1 {name=l66 lab=sb}
+C {lab_pin.sym} 1460 0 0 0 {name=l67 lab=xab}
+C {lab_pin.sym} 1500 0 0 1 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNBB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l69 lab=rb}
+C {lab_pin.sym} 1820 30 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 1780 0 0 0 {name=l71 lab=xbb}
+C {lab_pin.sym} 1820 0 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPBB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 220 230 0 1 {name=l74 lab=rb}
+C {lab_pin.sym} 180 200 0 0 {name=l75 lab=xbb}
+C {lab_pin.sym} 220 200 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=MNSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 170 0 1 {name=l77 lab=q}
+C {lab_pin.sym} 540 230 0 1 {name=l78 lab=n_s}
+C {lab_pin.sym} 500 200 0 0 {name=l79 lab=sb}
+C {lab_pin.sym} 540 200 0 1 {name=l80 lab=vss}
+T {w=1u SR latch drives 30 fF} 560 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MNSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 170 0 1 {name=l81 lab=n_s}
+C {lab_pin.sym} 860 230 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l83 lab=qb}
+C {lab_pin.sym} 860 200 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=MPSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 170 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1180 230 0 1 {name=l86 lab=q}
+C {lab_pin.sym} 1140 200 0 0 {name=l87 lab=sb}
+C {lab_pin.sym} 1180 200 0 1 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 200 0 0 {name=MPSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 170 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 1500 230 0 1 {name=l90 lab=q}
+C {lab_pin.sym} 1460 200 0 0 {name=l91 lab=qb}
+C {lab_pin.sym} 1500 200 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MNRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=l93 lab=qb}
+C {lab_pin.sym} 1820 230 0 1 {name=l94 lab=n_r}
+C {lab_pin.sym} 1780 200 0 0 {name=l95 lab=rb}
+C {lab_pin.sym} 1820 200 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MNRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l97 lab=n_r}
+C {lab_pin.sym} 220 430 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 180 400 0 0 {name=l99 lab=q}
+C {lab_pin.sym} 220 400 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MPRA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 370 0 1 {name=l101 lab=vdd}
+C {lab_pin.sym} 540 430 0 1 {name=l102 lab=qb}
+C {lab_pin.sym} 500 400 0 0 {name=l103 lab=rb}
+C {lab_pin.sym} 540 400 0 1 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 400 0 0 {name=MPRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 370 0 1 {name=l105 lab=vdd}
+C {lab_pin.sym} 860 430 0 1 {name=l106 lab=qb}
+C {lab_pin.sym} 820 400 0 0 {name=l107 lab=q}
+C {lab_pin.sym} 860 400 0 1 {name=l108 lab=vdd}
+T {xa falls when inp is above inn and sets q.} -300 -290 0 0 0.25 0.25 {}
+T {Both x nodes sit high during precharge, so the SR latch holds.} -300 -260 0 0 0.25 0.25 {}
+T {The NAND inputs load xa and xb by state, which gave over 1 mV of hysteresis without the buffers.} -300 -230 0 0 0.25 0.25 {}

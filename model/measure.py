@@ -1,0 +1,441 @@
+# ----------------------------------------------------------------------------
+# measure.py  NYALA bench figures from simulation records
+# ----------------------------------------------------------------------------
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+G1   = 1 / 3
+G2   = 1 / 6
+VREF = 0.5
+
+
+def _vector(name, values, minimum=1, dtype=float):
+    array = np.asarray(values, dtype=dtype)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} samples, has {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or inf")
+    return array
+
+
+def _increasing(name, values, minimum=2):
+    array = _vector(name, values, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return array
+
+
+# ----------------------------------------------------------------------------
+# Waveforms
+# ----------------------------------------------------------------------------
+
+def sample_at(t, v, times):
+    """Linear interpolation of v(t) at the given instants."""
+    t = _increasing("t", t)
+    v = _vector("v", v)
+    if v.size != t.size:
+        raise ValueError(f"t has {t.size} samples, v has {v.size}")
+    instants = np.asarray(times, dtype=float)
+    if not np.all(np.isfinite(instants)):
+        raise ValueError("times contain NaN or inf")
+    outside = (instants < t[0]) | (instants > t[-1])
+    if np.any(outside):
+        first = np.atleast_1d(instants)[np.atleast_1d(outside)][0]
+        raise ValueError(
+            f"instant {first:.6g} s lies outside the record {t[0]:.6g}..{t[-1]:.6g} s")
+    result = np.interp(instants, t, v)
+    return float(result) if result.ndim == 0 else result
+
+
+def settling_error_pct(v_end, v_reference, v_start):
+    step = abs(v_reference - v_start)
+    if not np.isfinite(step) or not np.isfinite(v_end):
+        raise ValueError("settling inputs must be finite")
+    if step < 1e-3:
+        raise ValueError(f"step of {step * 1e3:.3g} mV is below 1 mV")
+    return 100.0 * abs(v_end - v_reference) / step
+
+
+def supply_power_mw(t, i_supply, vdd, t_start, t_stop):
+    """Average supply power over [t_start, t_stop] in mW.
+
+    i_supply is the current delivered by the supply. ngspice reports i(vdd)
+    negative for a source that delivers power, so pass -i(vdd).
+    """
+    t = _increasing("t", t)
+    current = _vector("i_supply", i_supply)
+    if current.size != t.size:
+        raise ValueError(f"t has {t.size} samples, i_supply has {current.size}")
+    if not t_start < t_stop:
+        raise ValueError("t_start must precede t_stop")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(
+            f"window {t_start:.6g}..{t_stop:.6g} s is outside the record "
+            f"{t[0]:.6g}..{t[-1]:.6g} s")
+
+    inside = (t > t_start) & (t < t_stop)
+    grid = np.concatenate(([t_start], t[inside], [t_stop]))
+    charge = trapezoid(np.interp(grid, t, current), grid)
+    power = vdd * charge / (t_stop - t_start)
+    if power <= 0:
+        raise ValueError(
+            f"average supply power is {power:.3g} W; pass the delivered current "
+            "(-i(vdd) in ngspice)")
+    return 1e3 * power
+
+
+# ----------------------------------------------------------------------------
+# Integrator pole error
+# ----------------------------------------------------------------------------
+
+def pole_error_fit(segments, shared_offset=False):
+    """Fit V[n+1] - V[n] = c_k - eps V[n] over all segments at once.
+
+    Each segment holds the integrator output once per cycle at the end of its
+    integration phase, recorded with a held input. eps is shared. By default
+    every segment has its own offset c_k, which leaves eps to the spread of V
+    inside the segments, so at least one segment must span 50 mV. Segments
+    that sit at flat levels carry eps only in the difference between levels,
+    which a per-segment offset absorbs. Such records need shared_offset=True,
+    which is valid only when every segment had the same held input, and then
+    two segment means 20 mV apart are enough.
+    """
+    if isinstance(segments, np.ndarray) and segments.ndim == 1:
+        raise ValueError("segments must be a list of arrays, not one array")
+    arrays = [_vector(f"segment {k}", segment, minimum=3)
+              for k, segment in enumerate(segments)]
+    if not arrays:
+        raise ValueError("no segments")
+
+    levels = np.array([segment.mean() for segment in arrays])
+    spans = np.array([np.ptp(segment) for segment in arrays])
+    spread_ok = spans.max() >= 0.05
+    if shared_offset:
+        if not (spread_ok or np.ptp(levels) >= 0.02):
+            raise ValueError(
+                "segment levels differ by less than 20 mV and no segment spans "
+                "50 mV, so eps is not defined by the record")
+    elif not spread_ok:
+        raise ValueError(
+            "with a separate offset per segment eps comes only from the spread "
+            f"inside segments, and the widest spans {spans.max() * 1e3:.3g} mV "
+            "(50 mV needed); use shared_offset=True if every segment had the "
+            "same held input")
+
+    # design matrix
+    offsets = 1 if shared_offset else len(arrays)
+    rows = sum(segment.size - 1 for segment in arrays)
+    matrix = np.zeros((rows, 1 + offsets))
+    target = np.empty(rows)
+    row = 0
+    for k, segment in enumerate(arrays):
+        count = segment.size - 1
+        matrix[row:row + count, 0] = -segment[:-1]
+        matrix[row:row + count, 1 + (0 if shared_offset else k)] = 1.0
+        target[row:row + count] = np.diff(segment)
+        row += count
+    if rows <= matrix.shape[1]:
+        raise ValueError("too few samples for the fit")
+
+    # least squares and standard error
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("pole-error fit is rank deficient")
+    residual = target - matrix @ solution
+    variance = residual @ residual / (rows - matrix.shape[1])
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+
+    return {
+        "eps":          float(solution[0]),
+        "eps_stderr":   float(np.sqrt(covariance[0, 0])),
+        "offsets":      [float(value) for value in solution[1:]],
+        "levels":       [float(value) for value in levels],
+        "residual_rms": float(np.sqrt(np.mean(residual ** 2))),
+    }
+
+
+def pole_error(segments, shared_offset=False):
+    return pole_error_fit(segments, shared_offset)["eps"]
+
+
+# ----------------------------------------------------------------------------
+# Loop stability
+# ----------------------------------------------------------------------------
+
+def loop_gain_from_middlebrook(v_forward, v_return):
+    """Loop gain T = -v_return / v_forward of a series voltage injection.
+
+    v_forward is the probe side that drives the amplifier input and v_return
+    the side driven by the loop's output.
+    """
+    forward = np.asarray(v_forward, dtype=complex)
+    back = np.asarray(v_return, dtype=complex)
+    if forward.shape != back.shape or forward.ndim != 1 or forward.size == 0:
+        raise ValueError("v_forward and v_return must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(forward)) and np.all(np.isfinite(back))):
+        raise ValueError("probe voltages contain NaN or inf")
+    if np.any(forward == 0):
+        raise ValueError("v_forward is zero at some frequency")
+    return -back / forward
+
+
+def phase_margin(freq, loop_gain):
+    """Phase margin (deg) and unity-gain frequency at the first crossing of |T| = 1."""
+    freq = _increasing("freq", freq)
+    gain = np.asarray(loop_gain, dtype=complex)
+    if gain.shape != freq.shape:
+        raise ValueError(f"freq has {freq.size} points, loop_gain has {gain.size}")
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise ValueError("loop_gain contains zero, NaN or inf")
+    if freq[0] <= 0:
+        raise ValueError("freq must be positive")
+
+    magnitude = np.log(np.abs(gain))
+    phase = np.unwrap(np.angle(gain))
+    if magnitude[0] <= 0:
+        raise ValueError(
+            f"|T| = {np.abs(gain[0]):.3g} at the lowest frequency, below 1")
+
+    # A sign slip in T shows as 180 degrees at low frequency.
+    if abs(np.degrees(phase[0])) > 90:
+        raise ValueError(
+            f"angle of T is {np.degrees(phase[0]):.1f} deg at the lowest frequency; "
+            "T must be positive at low frequency")
+
+    below = np.nonzero(magnitude < 0)[0]
+    if below.size == 0:
+        raise ValueError(f"|T| stays above 1 up to {freq[-1]:.6g} Hz")
+    upper = below[0]
+    lower = upper - 1
+    fraction = magnitude[lower] / (magnitude[lower] - magnitude[upper])
+    log_f = np.log(freq)
+    f_unity = float(np.exp(log_f[lower] + fraction * (log_f[upper] - log_f[lower])))
+    crossing = phase[lower] + fraction * (phase[upper] - phase[lower])
+    return 180.0 + float(np.degrees(crossing)), f_unity
+
+
+# ----------------------------------------------------------------------------
+# Sampled noise
+# ----------------------------------------------------------------------------
+
+def _spectrum(freq, psd):
+    freq = _increasing("freq", freq)
+    psd = _vector("psd", psd)
+    if psd.size != freq.size:
+        raise ValueError(f"freq has {freq.size} points, psd has {psd.size}")
+    if freq[0] <= 0:
+        raise ValueError("freq must be positive")
+    if np.any(psd < 0):
+        raise ValueError("psd must be a non-negative density in V/sqrt(Hz)")
+    if freq[-1] < 10 * freq[0]:
+        raise ValueError("sweep spans less than one decade")
+    return freq, psd
+
+
+def _last_decade_share(freq, psd):
+    density = psd ** 2
+    total = trapezoid(density, freq)
+    if total <= 0:
+        raise ValueError("spectrum carries no power")
+    tail = freq >= freq[-1] / 10 * (1 - 1e-9)
+    return trapezoid(density[tail], freq[tail]) / total, total
+
+
+def converged(freq, psd, tol=0.01):
+    """True when the last decade of the sweep adds less than tol of the power."""
+    share, _ = _last_decade_share(*_spectrum(freq, psd))
+    return share < tol
+
+
+def integrated_power(freq, psd_v_per_rthz, tol=0.01):
+    """Integral of psd^2 over the sweep in V^2, for a converged spectrum only."""
+    freq, psd = _spectrum(freq, psd_v_per_rthz)
+    share, total = _last_decade_share(freq, psd)
+    if share >= tol:
+        raise ValueError(
+            f"last decade holds {100 * share:.2g}% of the noise power; extend the "
+            f"sweep beyond {freq[-1]:.3g} Hz")
+    return float(total)
+
+
+def in_band_noise(states, osr, gain_to_input, flicker_in_band=0.0):
+    """Input-referred in-band noise (V rms) of a sampled integrator.
+
+    Each state's whole output noise power is sampled once per clock and folds
+    evenly into 0..fs/2, so its in-band share is power/osr. Integrating only to
+    the closed-loop bandwidth would miss a switch pole far above it. The
+    states' samples are taken as uncorrelated.
+    """
+    states = list(states)
+    if not states:
+        raise ValueError("no noise states")
+    if not osr > 0:
+        raise ValueError("osr must be positive")
+    if not np.isfinite(gain_to_input) or gain_to_input == 0:
+        raise ValueError("gain_to_input must be finite and nonzero")
+    if not (np.isfinite(flicker_in_band) and flicker_in_band >= 0):
+        raise ValueError("flicker_in_band is a power in V^2 and cannot be negative")
+
+    power = sum(integrated_power(freq, psd) / osr for freq, psd in states)
+    power += flicker_in_band
+    return float(np.sqrt(power) / abs(gain_to_input))
+
+
+# ----------------------------------------------------------------------------
+# Spectrum
+# ----------------------------------------------------------------------------
+
+def coherent_tone(n_samples, tone_bin, amplitude, phase=0.0):
+    n = np.arange(n_samples)
+    return amplitude * np.sin(2 * np.pi * tone_bin * n / n_samples + phase)
+
+
+def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
+    """SNDR (dB) of a coherent tone inside bins 2..band_bins.
+
+    Bins 0 and 1 are the DC main lobe and the signal takes tone_bin - 1 to
+    tone_bin + 1. Every other bin up to band_bins is noise and distortion.
+    """
+    samples = _vector("samples", samples, minimum=8)
+    size = samples.size
+    if window == "hann_periodic":
+        taper = np.hanning(size + 1)[:-1]
+    elif window == "hann_symmetric":
+        taper = np.hanning(size)
+    else:
+        raise ValueError(f"unknown window '{window}'")
+    if not (int(tone_bin) == tone_bin and int(band_bins) == band_bins):
+        raise ValueError("tone_bin and band_bins must be integers")
+    tone_bin, band_bins = int(tone_bin), int(band_bins)
+    if band_bins >= size // 2:
+        raise ValueError(f"band_bins {band_bins} must lie below N/2 = {size // 2}")
+    if not 2 <= tone_bin <= band_bins:
+        raise ValueError(f"tone bin {tone_bin} is not inside the band 2..{band_bins}")
+
+    power = np.abs(np.fft.rfft(samples * taper)) ** 2
+    signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
+    noise_bins = [k for k in range(2, band_bins + 1) if k not in signal_bins]
+    if not noise_bins:
+        raise ValueError("band holds no noise bins")
+    noise = power[noise_bins].sum()
+    signal = power[signal_bins].sum()
+    if noise <= 0:
+        raise ValueError("in-band noise is exactly zero")
+    return float(10 * np.log10(signal / noise))
+
+
+# ----------------------------------------------------------------------------
+# MASH algebra
+# ----------------------------------------------------------------------------
+
+def _decide(value):
+    return 1 if value >= 0 else -1
+
+
+def mash_model(u, g1=G1, g2=G2, vref=VREF, v1_0=0.0, w_0=0.0, eps1=0.0, eps2=0.0,
+               stage2_gain_error=0.0):
+    """Behavioural 1-1 MASH in the benches' sampling convention.
+
+    v1[n] is stage 1 at the end of its integration phase and y1[n] its
+    decision. Stage 2 then absorbs E1[n] = vref*y1[n] - v1[n]/g1 (scaled by
+    1 + stage2_gain_error) and decides y2[n]. w_0 is the stage-2 state before
+    it absorbs E1[0], and y2[-1] is taken from its sign.
+    """
+    u = _vector("u", u)
+    size = u.size
+    v1, e1, w, e2 = (np.empty(size) for _ in range(4))
+    y1 = np.empty(size, dtype=int)
+    y2 = np.empty(size, dtype=int)
+
+    state1, state2 = float(v1_0), float(w_0)
+    previous_y2 = _decide(state2)
+    for n in range(size):
+        v1[n] = state1
+        y1[n] = _decide(state1)
+        e1[n] = vref * y1[n] - state1 / g1
+
+        state2 = (1 - eps2) * state2 + g2 * ((1 + stage2_gain_error) * e1[n]
+                                             - vref * previous_y2)
+        w[n] = state2
+        y2[n] = previous_y2 = _decide(state2)
+        e2[n] = vref * y2[n] - state2 / g2
+
+        state1 = (1 - eps1) * state1 + g1 * (u[n] - vref * y1[n])
+    return {"v1": v1, "y1": y1, "e1": e1, "w": w, "y2": y2, "e2": e2}
+
+
+def _bits(name, values):
+    bits = _vector(name, values, minimum=3)
+    if not np.all(np.isin(bits, (-1.0, 1.0))):
+        raise ValueError(f"{name} must hold only +1 and -1")
+    return bits
+
+
+def combine(y1, y2):
+    """y[n] = y1[n] - (y2[n] - y2[n-1]) for n = 1..N-1.
+
+    The first cycle has no y2[n-1] and is dropped, so y[k] belongs to cycle
+    k + 1 of the inputs.
+    """
+    y1 = _bits("y1", y1)
+    y2 = _bits("y2", y2)
+    if y1.size != y2.size:
+        raise ValueError(f"y1 has {y1.size} samples, y2 has {y2.size}")
+    return y1[1:] - np.diff(y2)
+
+
+def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None):
+    """Regression of the combined output's residual on (1 - z^-1) E1.
+
+    E1[n] = vref*y1[n] - v1[n]/g1 is formed from stage 1 alone. The residual
+    r[n] = vref*y[n] - u[n-1], where u[n] is the input integrated between
+    v1[n] and v1[n+1]. With u None the input is taken as held and its level
+    is the mean of vref*y. Returns |sum(r x) / sum(x x)|, about 0 when the
+    second stage cancels E1 and about 1 when it does nothing.
+    """
+    v1 = _vector("v1", v1, minimum=3)
+    y = combine(y1, y2)
+    y1 = np.asarray(y1, dtype=float)
+    if v1.size != y1.size:
+        raise ValueError(f"v1 has {v1.size} samples, y1 has {y1.size}")
+
+    output = vref * y
+    if u is None:
+        residual = output - output.mean()
+    else:
+        u = np.asarray(u, dtype=float)
+        if u.ndim == 0:
+            u = np.full(v1.size, float(u))
+        u = _vector("u", u)
+        if u.size != v1.size:
+            raise ValueError(f"u has {u.size} samples, v1 has {v1.size}")
+        residual = output - u[:-1]
+
+    x = np.diff(vref * y1 - v1 / g1)
+    energy = x @ x
+    if energy <= 0:
+        raise ValueError("E1 does not change over the record")
+    return float(abs(residual @ x / energy))
+
+
+# ----------------------------------------------------------------------------
+# Clock edges
+# ----------------------------------------------------------------------------
+
+def edges(t, v, threshold, falling=True):
+    t = _increasing("t", t)
+    v = _vector("v", v, minimum=len(t))
+    if len(v) != len(t):
+        raise ValueError(f"t has {len(t)} points but v has {len(v)}")
+    above = v > threshold
+    if falling:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(index) == 0:
+        raise ValueError("no edge crosses the threshold")
+    v0, v1 = v[index], v[index + 1]
+    return t[index] + (threshold - v0) * (t[index + 1] - t[index]) / (v1 - v0)
