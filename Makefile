@@ -2,7 +2,9 @@
 # Makefile  NYALA build, simulation and sign-off
 # ----------------------------------------------------------------------------
 
-PDK_ROOT  ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 CONFIGS   := $(wildcard signoff/*.toml)

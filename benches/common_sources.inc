@@ -3,9 +3,8 @@
 * ----------------------------------------------------------------------------
 .param tper=976.5625n
 
-* supply
-vsup vsup 0 {vdd}
-rsup vsup vdd 0.5
+* supply, stiff: a series resistance on vdd stalls the timestep control
+vsup vdd 0 {vdd}
 
 * references through 100 ohm with 100 pF
 vrefp0 vrefp0 0 0.80

@@ -7,6 +7,8 @@ import numpy as np
 from model.measure import edges, sample_at
 
 SAMPLE_BEFORE_EDGE = 2e-9
+# the clock generator may pulse a phase while the supply settles at t = 0
+START_UP = 100e-9
 
 
 def cycle_samples(data, vdd):
@@ -19,8 +21,8 @@ def cycle_samples(data, vdd):
     """
     t = data["scale"]
     threshold = 0.5 * vdd
-    end2 = edges(t, data["ph2"], threshold, falling=True)
-    end1 = edges(t, data["ph1"], threshold, falling=True)
+    end2 = edges(t, data["ph2"], threshold, falling=True, after=START_UP)
+    end1 = edges(t, data["ph1"], threshold, falling=True, after=START_UP)
 
     v1, v2, y1, y2 = [], [], [], []
     for stop in end2:

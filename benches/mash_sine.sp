@@ -6,10 +6,10 @@
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/netlist/nyala_mash.sp
 .include $ROOT/benches/mash_sources.inc
-* reltol 1e-3 and a 1 Tohm shunt on every node keep 2080 cycles inside the
-* run time. The shunt removes timestep failures at nodes that only touch
-* capacitors while both of their switches are open.
-.options reltol=1e-3 rshunt=1e12 num_threads=1
+* reltol 2e-4 with trtol 30 keeps 2080 cycles inside the run time. The
+* 1 Tohm shunt on every node removes timestep failures at nodes that only
+* touch capacitors while their switches are open.
+.options reltol=2e-4 trtol=30 rshunt=1e12 num_threads=1
 
 * ----------------------------------------------------------------------------
 * Input

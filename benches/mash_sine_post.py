@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from mash_samples import cycle_samples
 from model.measure import combine, sndr_db, supply_power_mw
-from model.spice_data import SpiceDataError, fail, read_wrdata
+from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 WARMUP = 32
 RECORD = 2048
@@ -24,7 +24,7 @@ def main():
     if not vdd > 0:
         fail("SIGNOFF_VDD is not set")
     try:
-        data = read_wrdata("mash.txt", ["vod1", "vod2", "ph1", "ph2", "q1", "q2", "isup"])
+        data = read_wrdata(run_path("mash.txt"), ["vod1", "vod2", "ph1", "ph2", "q1", "q2", "isup"])
         samples = cycle_samples(data, vdd)
     except (SpiceDataError, ValueError) as error:
         fail(str(error))

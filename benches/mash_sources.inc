@@ -3,8 +3,7 @@
 * ----------------------------------------------------------------------------
 .param tper=976.5625n
 
-vsup vsup 0 {vdd}
-rsup vsup vdd 0.5
+vsup vdd 0 {vdd}
 
 vrefp0 vrefp0 0 0.80
 rrefp  vrefp0 vrefp 100

@@ -4,17 +4,17 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int1_core.sp
 .include $ROOT/benches/common_sources.inc
-.options reltol=1e-4 chgtol=1e-18 num_threads=1
+.options reltol=1e-4 chgtol=1e-18 rshunt=1e12 num_threads=1
 
 * ----------------------------------------------------------------------------
 * Input schedule
 * ----------------------------------------------------------------------------
 * The DAC is held at y1 = 1, so a differential input of 0.5 V integrates to
-* zero. Ramp up with +30 mV, hold, ramp down with -30 mV, hold. The post
-* script fits the two holds (cycles 40-64 and 130-154).
-.param step=0.03
-vid vid 0 pwl(0 {0.5+step} {25*tper} {0.5+step} {25*tper+5n} 0.5
-+ {65*tper} 0.5 {65*tper+5n} {0.5-step} {115*tper} {0.5-step} {115*tper+5n} 0.5)
+* zero. Ramp up with +50 mV, hold, ramp down with -50 mV, hold. The post
+* script fits the two holds (cycles 20-39 and 75-94).
+.param step=0.05
+vid vid 0 pwl(0 {0.5+step} {15*tper} {0.5+step} {15*tper+5n} 0.5
++ {40*tper} 0.5 {40*tper+5n} {0.5-step} {70*tper} {0.5-step} {70*tper+5n} 0.5)
 einp inp0 vcm0 vid 0 0.5
 einn inn0 vcm0 vid 0 -0.5
 rinp inp0 inp 1k
@@ -47,7 +47,8 @@ xloadn outn vcmx cap_cmim w=25u l=25u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 151.367u 0 2n
+* 95 periods and a half
+tran 20n 93.26171875u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p2)

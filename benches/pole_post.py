@@ -8,18 +8,21 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.measure import edges, pole_error_fit, sample_at
-from model.spice_data import SpiceDataError, fail, read_wrdata
+from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 # hold segments of the decks' input schedule, in cycles
-HOLDS = [(40, 64), (130, 154)]
+HOLDS = [(20, 40), (75, 95)]
 SAMPLE_BEFORE_EDGE = 2e-9
+# the clock generator may pulse a phase while the supply settles at t = 0
+START_UP = 100e-9
 
 
 def main():
     try:
-        data = read_wrdata("pole.txt", ["vod", "vocm", "phase_end"])
+        data = read_wrdata(run_path("pole.txt"), ["vod", "vocm", "phase_end"])
         t = data["scale"]
-        ends = edges(t, data["phase_end"], 0.5 * max(data["phase_end"]), falling=True)
+        ends = edges(t, data["phase_end"], 0.5 * max(data["phase_end"]), falling=True,
+                 after=START_UP)
         instants = ends - SAMPLE_BEFORE_EDGE
         vod = sample_at(t, data["vod"], instants)
         vocm = sample_at(t, data["vocm"], instants)

@@ -197,76 +197,17 @@ C {lab_pin.sym} 1180 570 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 1180 630 0 1 {name=l134 lab=fb1}
 C {lab_pin.sym} 1140 600 0 0 {name=l135 lab=fl11}
 C {lab_pin.sym} 1180 600 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 600 0 0 {name=MNR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 570 0 1 {name=l137 lab=r1}
-C {lab_pin.sym} 1500 630 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 1460 600 0 0 {name=l139 lab=m1}
-C {lab_pin.sym} 1500 600 0 1 {name=l140 lab=vss}
-T {w=0.3u/0.6u RC driver} 1520 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MPR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 570 0 1 {name=l141 lab=vdd}
-C {lab_pin.sym} 1820 630 0 1 {name=l142 lab=r1}
-C {lab_pin.sym} 1780 600 0 0 {name=l143 lab=m1}
-C {lab_pin.sym} 1820 600 0 1 {name=l144 lab=vdd}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RD1 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 770 0 1 {name=l145 lab=r1}
-C {lab_pin.sym} 200 830 0 1 {name=l146 lab=rc1}
-T {about 260 kohm with 0.5 pF, strobe about 140 ns} 240 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=CD1 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 770 0 1 {name=l147 lab=rc1}
-C {lab_pin.sym} 520 830 0 1 {name=l148 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 800 0 0 {name=MNSX11 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 770 0 1 {name=l149 lab=sx11}
-C {lab_pin.sym} 860 830 0 1 {name=l150 lab=vss}
-C {lab_pin.sym} 820 800 0 0 {name=l151 lab=rc1}
-C {lab_pin.sym} 860 800 0 1 {name=l152 lab=vss}
-T {L=2u limits crowbar current on the slow RC edge} 880 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 800 0 0 {name=MPSX11 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 770 0 1 {name=l153 lab=vdd}
-C {lab_pin.sym} 1180 830 0 1 {name=l154 lab=sx11}
-C {lab_pin.sym} 1140 800 0 0 {name=l155 lab=rc1}
-C {lab_pin.sym} 1180 800 0 1 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 800 0 0 {name=MNSX12 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 770 0 1 {name=l157 lab=sx12}
-C {lab_pin.sym} 1500 830 0 1 {name=l158 lab=vss}
-C {lab_pin.sym} 1460 800 0 0 {name=l159 lab=sx11}
-C {lab_pin.sym} 1500 800 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPSX12 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 1 {name=l161 lab=vdd}
-C {lab_pin.sym} 1820 830 0 1 {name=l162 lab=sx12}
-C {lab_pin.sym} 1780 800 0 0 {name=l163 lab=sx11}
-C {lab_pin.sym} 1820 800 0 1 {name=l164 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MNSX13 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 970 0 1 {name=l165 lab=x1}
-C {lab_pin.sym} 220 1030 0 1 {name=l166 lab=vss}
-C {lab_pin.sym} 180 1000 0 0 {name=l167 lab=sx12}
-C {lab_pin.sym} 220 1000 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MPSX13 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 970 0 1 {name=l169 lab=vdd}
-C {lab_pin.sym} 540 1030 0 1 {name=l170 lab=x1}
-C {lab_pin.sym} 500 1000 0 0 {name=l171 lab=sx12}
-C {lab_pin.sym} 540 1000 0 1 {name=l172 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1000 0 0 {name=MNS1A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 970 0 1 {name=l173 lab=s2}
 C {lab_pin.sym} 860 1030 0 1 {name=l174 lab=vss}
-C {lab_pin.sym} 820 1000 0 0 {name=l175 lab=p1}
+C {lab_pin.sym} 820 1000 0 0 {name=l175 lab=p1d}
 C {lab_pin.sym} 860 1000 0 1 {name=l176 lab=vss}
-T {w=0.6u/2.4u strobe NOR drives one latch} 880 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1000 0 0 {name=MNS1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 970 0 1 {name=l177 lab=s2}
-C {lab_pin.sym} 1180 1030 0 1 {name=l178 lab=vss}
-C {lab_pin.sym} 1140 1000 0 0 {name=l179 lab=x1}
-C {lab_pin.sym} 1180 1000 0 1 {name=l180 lab=vss}
+T {w=0.6u/2.4u strobe inverter drives one latch} 880 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1000 0 0 {name=MPS1A l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 1 {name=l181 lab=p_s1}
+C {lab_pin.sym} 1500 970 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1500 1030 0 1 {name=l182 lab=s2}
-C {lab_pin.sym} 1460 1000 0 0 {name=l183 lab=p1}
+C {lab_pin.sym} 1460 1000 0 0 {name=l183 lab=p1d}
 C {lab_pin.sym} 1500 1000 0 1 {name=l184 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MPS1B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 1 {name=l185 lab=vdd}
-C {lab_pin.sym} 1820 1030 0 1 {name=l186 lab=p_s1}
-C {lab_pin.sym} 1780 1000 0 0 {name=l187 lab=x1}
-C {lab_pin.sym} 1820 1000 0 1 {name=l188 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MNN2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l189 lab=n2}
 C {lab_pin.sym} 220 1230 0 1 {name=l190 lab=vss}
@@ -417,72 +358,16 @@ C {lab_pin.sym} 1820 1970 0 1 {name=l305 lab=vdd}
 C {lab_pin.sym} 1820 2030 0 1 {name=l306 lab=fb2}
 C {lab_pin.sym} 1780 2000 0 0 {name=l307 lab=fl21}
 C {lab_pin.sym} 1820 2000 0 1 {name=l308 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2200 0 0 {name=MNR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2170 0 1 {name=l309 lab=r2}
-C {lab_pin.sym} 220 2230 0 1 {name=l310 lab=vss}
-C {lab_pin.sym} 180 2200 0 0 {name=l311 lab=m2}
-C {lab_pin.sym} 220 2200 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2200 0 0 {name=MPR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2170 0 1 {name=l313 lab=vdd}
-C {lab_pin.sym} 540 2230 0 1 {name=l314 lab=r2}
-C {lab_pin.sym} 500 2200 0 0 {name=l315 lab=m2}
-C {lab_pin.sym} 540 2200 0 1 {name=l316 lab=vdd}
-C {sg13g2_pr/rppd.sym} 840 2200 0 0 {name=RD2 w=0.5u l=500u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 2170 0 1 {name=l317 lab=r2}
-C {lab_pin.sym} 840 2230 0 1 {name=l318 lab=rc2}
-C {sg13g2_pr/cap_cmim.sym} 1160 2200 0 0 {name=CD2 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1160 2170 0 1 {name=l319 lab=rc2}
-C {lab_pin.sym} 1160 2230 0 1 {name=l320 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2200 0 0 {name=MNSX21 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1500 2170 0 1 {name=l321 lab=sx21}
-C {lab_pin.sym} 1500 2230 0 1 {name=l322 lab=vss}
-C {lab_pin.sym} 1460 2200 0 0 {name=l323 lab=rc2}
-C {lab_pin.sym} 1500 2200 0 1 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2200 0 0 {name=MPSX21 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2170 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 1820 2230 0 1 {name=l326 lab=sx21}
-C {lab_pin.sym} 1780 2200 0 0 {name=l327 lab=rc2}
-C {lab_pin.sym} 1820 2200 0 1 {name=l328 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MNSX22 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2370 0 1 {name=l329 lab=sx22}
-C {lab_pin.sym} 220 2430 0 1 {name=l330 lab=vss}
-C {lab_pin.sym} 180 2400 0 0 {name=l331 lab=sx21}
-C {lab_pin.sym} 220 2400 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2400 0 0 {name=MPSX22 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2370 0 1 {name=l333 lab=vdd}
-C {lab_pin.sym} 540 2430 0 1 {name=l334 lab=sx22}
-C {lab_pin.sym} 500 2400 0 0 {name=l335 lab=sx21}
-C {lab_pin.sym} 540 2400 0 1 {name=l336 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=MNSX23 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 2370 0 1 {name=l337 lab=x2}
-C {lab_pin.sym} 860 2430 0 1 {name=l338 lab=vss}
-C {lab_pin.sym} 820 2400 0 0 {name=l339 lab=sx22}
-C {lab_pin.sym} 860 2400 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 2400 0 0 {name=MPSX23 l=2u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 2370 0 1 {name=l341 lab=vdd}
-C {lab_pin.sym} 1180 2430 0 1 {name=l342 lab=x2}
-C {lab_pin.sym} 1140 2400 0 0 {name=l343 lab=sx22}
-C {lab_pin.sym} 1180 2400 0 1 {name=l344 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1480 2400 0 0 {name=MNS2A l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 2370 0 1 {name=l345 lab=s1}
 C {lab_pin.sym} 1500 2430 0 1 {name=l346 lab=vss}
-C {lab_pin.sym} 1460 2400 0 0 {name=l347 lab=p2}
+C {lab_pin.sym} 1460 2400 0 0 {name=l347 lab=p2d}
 C {lab_pin.sym} 1500 2400 0 1 {name=l348 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MNS2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 2370 0 1 {name=l349 lab=s1}
-C {lab_pin.sym} 1820 2430 0 1 {name=l350 lab=vss}
-C {lab_pin.sym} 1780 2400 0 0 {name=l351 lab=x2}
-C {lab_pin.sym} 1820 2400 0 1 {name=l352 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MPS2A l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 1 {name=l353 lab=p_s2}
+C {lab_pin.sym} 220 2570 0 1 {name=l353 lab=vdd}
 C {lab_pin.sym} 220 2630 0 1 {name=l354 lab=s1}
-C {lab_pin.sym} 180 2600 0 0 {name=l355 lab=p2}
+C {lab_pin.sym} 180 2600 0 0 {name=l355 lab=p2d}
 C {lab_pin.sym} 220 2600 0 1 {name=l356 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 2600 0 0 {name=MPS2B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 2570 0 1 {name=l357 lab=vdd}
-C {lab_pin.sym} 540 2630 0 1 {name=l358 lab=p_s2}
-C {lab_pin.sym} 500 2600 0 0 {name=l359 lab=x2}
-C {lab_pin.sym} 540 2600 0 1 {name=l360 lab=vdd}
 T {Each NOR takes the other phase from its delayed output, so p1d falls before p2 rises and p2d before p1 rises.} -300 -170 0 0 0.25 0.25 {}
-T {s1 rises when p2 falls and s2 when p1 falls. Each strobe ends one RC delay later.} -300 -140 0 0 0.25 0.25 {}
+T {s1 is p2d inverted and s2 is p1d inverted. A strobe rises only after the delayed phase has opened every DAC switch, so a new bit never reaches a closed one. The strobe stays high for the whole next phase, and the latch ignores its inputs until it falls.} -300 -140 0 0 0.25 0.25 {}
 T {Phase 2 and the delayed drivers repeat the phase 1 sizes. Complements lag by one predriver, under 0.12 ns.} -300 -110 0 0 0.25 0.25 {}

@@ -18,7 +18,7 @@ C {iopin.sym} -300 -340 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -400 0 0 {name=MT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 1 {name=l1 lab=tail}
 C {lab_pin.sym} 220 -370 0 1 {name=l2 lab=vss}
-C {lab_pin.sym} 180 -400 0 0 {name=l3 lab=strobe}
+C {lab_pin.sym} 180 -400 0 0 {name=l3 lab=strobe_tail}
 C {lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
 T {w=2u tail: 1 mV resolves in under 1 ns at tt} 240 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 -400 0 0 {name=MI1 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -57,23 +57,23 @@ C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 540 -170 0 1 {name=l30 lab=xa}
-C {lab_pin.sym} 500 -200 0 0 {name=l31 lab=strobe}
+C {lab_pin.sym} 500 -200 0 0 {name=l31 lab=strobe_reset}
 C {lab_pin.sym} 540 -200 0 1 {name=l32 lab=vdd}
 T {w=0.5u precharge of all four nodes, no memory} 560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -230 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 860 -170 0 1 {name=l34 lab=xb}
-C {lab_pin.sym} 820 -200 0 0 {name=l35 lab=strobe}
+C {lab_pin.sym} 820 -200 0 0 {name=l35 lab=strobe_reset}
 C {lab_pin.sym} 860 -200 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -200 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 -170 0 1 {name=l38 lab=dp}
-C {lab_pin.sym} 1140 -200 0 0 {name=l39 lab=strobe}
+C {lab_pin.sym} 1140 -200 0 0 {name=l39 lab=strobe_reset}
 C {lab_pin.sym} 1180 -200 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -200 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1500 -170 0 1 {name=l42 lab=dn}
-C {lab_pin.sym} 1460 -200 0 0 {name=l43 lab=strobe}
+C {lab_pin.sym} 1460 -200 0 0 {name=l43 lab=strobe_reset}
 C {lab_pin.sym} 1500 -200 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MNBA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l45 lab=xab}
@@ -160,3 +160,47 @@ C {lab_pin.sym} 860 400 0 1 {name=l108 lab=vdd}
 T {xa falls when inp is above inn and sets q.} -300 -290 0 0 0.25 0.25 {}
 T {Both x nodes sit high during precharge, so the SR latch holds.} -300 -260 0 0 0.25 0.25 {}
 T {The NAND inputs load xa and xb by state, which gave over 1 mV of hysteresis without the buffers.} -300 -230 0 0 0.25 0.25 {}
+T {strobe buffers: the tail follows two inverters, the precharge four} -300 400 0 0 0.2 0.2 {}
+T {The precharge must start after the tail is off. A precharge that overlaps the tail lets an input that reversed during the decision flip the latch as the strobe falls.} -300 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 560 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -180 530 0 1 {name=ls1d lab=strobe_b}
+C {lab_pin.sym} -220 560 0 0 {name=ls1g lab=strobe}
+C {lab_pin.sym} -180 590 0 1 {name=ls1s lab=vss}
+C {lab_pin.sym} -180 560 0 1 {name=ls1b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 480 0 0 {name=MPS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -180 450 0 1 {name=ls2s lab=vdd}
+C {lab_pin.sym} -220 480 0 0 {name=ls2g lab=strobe}
+C {lab_pin.sym} -180 510 0 1 {name=ls2d lab=strobe_b}
+C {lab_pin.sym} -180 480 0 1 {name=ls2b lab=vdd}
+T {fast edge into the 2u tail} 0 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MNS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 530 0 1 {name=ls3d lab=strobe_tail}
+C {lab_pin.sym} -20 560 0 0 {name=ls3g lab=strobe_b}
+C {lab_pin.sym} 20 590 0 1 {name=ls3s lab=vss}
+C {lab_pin.sym} 20 560 0 1 {name=ls3b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MPS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=ls4s lab=vdd}
+C {lab_pin.sym} -20 480 0 0 {name=ls4g lab=strobe_b}
+C {lab_pin.sym} 20 510 0 1 {name=ls4d lab=strobe_tail}
+C {lab_pin.sym} 20 480 0 1 {name=ls4b lab=vdd}
+T {L=0.5u for about 0.3 ns more delay} 200 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MNS3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=ls5d lab=strobe_c}
+C {lab_pin.sym} 180 560 0 0 {name=ls5g lab=strobe_tail}
+C {lab_pin.sym} 220 590 0 1 {name=ls5s lab=vss}
+C {lab_pin.sym} 220 560 0 1 {name=ls5b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=MPS3 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 450 0 1 {name=ls6s lab=vdd}
+C {lab_pin.sym} 180 480 0 0 {name=ls6g lab=strobe_tail}
+C {lab_pin.sym} 220 510 0 1 {name=ls6d lab=strobe_c}
+C {lab_pin.sym} 220 480 0 1 {name=ls6b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=MNS4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=ls7d lab=strobe_reset}
+C {lab_pin.sym} 380 560 0 0 {name=ls7g lab=strobe_c}
+C {lab_pin.sym} 420 590 0 1 {name=ls7s lab=vss}
+C {lab_pin.sym} 420 560 0 1 {name=ls7b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MPS4 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 450 0 1 {name=ls8s lab=vdd}
+C {lab_pin.sym} 380 480 0 0 {name=ls8g lab=strobe_c}
+C {lab_pin.sym} 420 510 0 1 {name=ls8d lab=strobe_reset}
+C {lab_pin.sym} 420 480 0 1 {name=ls8b lab=vdd}

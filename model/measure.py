@@ -425,7 +425,7 @@ def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None):
 # Clock edges
 # ----------------------------------------------------------------------------
 
-def edges(t, v, threshold, falling=True):
+def edges(t, v, threshold, falling=True, after=None):
     t = _increasing("t", t)
     v = _vector("v", v, minimum=len(t))
     if len(v) != len(t):
@@ -438,4 +438,9 @@ def edges(t, v, threshold, falling=True):
     if len(index) == 0:
         raise ValueError("no edge crosses the threshold")
     v0, v1 = v[index], v[index + 1]
-    return t[index] + (threshold - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+    instants = t[index] + (threshold - v0) * (t[index + 1] - t[index]) / (v1 - v0)
+    if after is not None:
+        instants = instants[instants > after]
+        if len(instants) == 0:
+            raise ValueError(f"no edge after {after:.6g} s")
+    return instants

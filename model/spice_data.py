@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -156,3 +157,15 @@ def read_figures(log_path):
         if match:
             figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+def run_path(name):
+    """A file of the current bench run, which lies in $SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SpiceDataError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder) / name

@@ -381,3 +381,11 @@ def test_edges_reject_flat_or_garbled_input():
         measure.edges(t, np.ones(11), 0.5)
     with pytest.raises(ValueError):
         measure.edges(t, np.ones(5), 0.5)
+
+
+def test_edges_drop_start_up_edges():
+    t = np.linspace(0.0, 3.9, 3901)
+    v = np.where((t % 2.0) < 1.0, 1.2, 0.0)
+    assert np.allclose(measure.edges(t, v, 0.6, after=1.5), [3.0], atol=2e-3)
+    with pytest.raises(ValueError):
+        measure.edges(t, v, 0.6, after=3.5)

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from model import spice_data
 from model.spice_data import SpiceDataError, fail, read_figures, read_wrdata
 
 
@@ -107,3 +108,11 @@ def test_fail_exits_with_message(capsys):
         fail("no crossing")
     assert exit_info.value.code == 1
     assert capsys.readouterr().err == "error: no crossing\n"
+
+
+def test_run_path_needs_the_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert spice_data.run_path("pole.txt") == tmp_path / "pole.txt"
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(spice_data.SpiceDataError):
+        spice_data.run_path("pole.txt")

@@ -1,0 +1,337 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# stability.py  Integrator OTA loop margins in frozen phases
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import stability_post as post
+import stability_probe as probe
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CYCLES     = 30
+PERIOD     = 976.5625e-9
+SWEEP      = "dec 100 1 10G"
+STEP_VOLTS = 0.01
+
+# Phase levels per state: p1 p1b p1d p1db p2 p2b p2d p2db
+PHASE_ONE = "vdd 0 vdd 0 0 vdd 0 vdd"
+PHASE_TWO = "0 vdd 0 vdd vdd 0 vdd 0"
+
+
+# ----------------------------------------------------------------------------
+# Shared deck parts
+# ----------------------------------------------------------------------------
+
+def head(title, extra=()):
+    lines = [
+        f"* {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        *[f".include {path}" for path in extra],
+        ".options reltol=1e-4 num_threads=1",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+SOURCES = """
+* supply, references and bias
+vsup   vsup 0 {vdd}
+rsup   vsup vdd 0.5
+vrefp0 vrefp0 0 0.80
+rrefp  vrefp0 vrefp 100
+crefp  vrefp 0 100p
+vrefn0 vrefn0 0 0.30
+rrefn  vrefn0 vrefn 100
+crefn  vrefn 0 100p
+vcm0   vcm0 0 0.55
+rcm    vcm0 vcm 100
+ccm    vcm 0 100p
+vcmx0  vcmx0 0 0.30
+rcmx   vcmx0 vcmx 100
+ccmx   vcmx 0 100p
+xbias  vbp vbpc vbnc vbn vdd 0 nyala_bias
+"""
+
+# Int1 holds y1 = 1 at a differential input of 0.5 V, so it integrates
+# nothing. Int2 sees V1 = 0 and y1 = y2 = 1, whose DAC terms cancel.
+HELD_INPUTS = """
+* held inputs and bits
+vinp0 inp0 0 0.80
+vinn0 inn0 0 0.30
+rinp  inp0 inp 1k
+rinn  inn0 inn 1k
+vv1p0 v1p0 0 0.55
+vv1n0 v1n0 0 0.55
+rv1p  v1p0 v1p 1k
+rv1n  v1n0 v1n 1k
+rhi   yhi vdd 1k
+rlo   ylo 0 1k
+"""
+
+SELECTS = """
+* DAC selects
+xsel1p yhi ylo {p1d} {p1db} d1pp d1pn vdd 0 nyala_dacsel
+xsel1n ylo yhi {p1d} {p1db} d1np d1nn vdd 0 nyala_dacsel
+xsel2p yhi ylo {p2d} {p2db} d2pp d2pn vdd 0 nyala_dacsel
+xsel2n ylo yhi {p2d} {p2db} d2np d2nn vdd 0 nyala_dacsel
+xsel3p ylo yhi {p1d} {p1db} e1pp e1pn vdd 0 nyala_dacsel
+xsel3n yhi ylo {p1d} {p1db} e1np e1nn vdd 0 nyala_dacsel
+xsel4p yhi ylo {p1d} {p1db} e2pp e2pn vdd 0 nyala_dacsel
+xsel4n ylo yhi {p1d} {p1db} e2np e2nn vdd 0 nyala_dacsel
+"""
+
+# int2 samples V1 on 0.75 pF and its predictor on 0.19 pF
+INT1_LOAD = """
+xlatch1 {outp} {outn} {strobe} y1q y1qb vdd 0 nyala_latch
+xload1p {outp} vcmx cap_cmim w=25u l=25u
+xload1n {outn} vcmx cap_cmim w=25u l=25u
+"""
+
+INT2_LOAD = """
+xlatch2 {outp} {outn} {strobe} y2q y2qb vdd 0 nyala_latch
+"""
+
+
+# ----------------------------------------------------------------------------
+# Running ngspice
+# ----------------------------------------------------------------------------
+
+class SimulationError(Exception):
+    pass
+
+
+FATAL = ("error", "aborted", "singular matrix", "timestep too small",
+         "simulation interrupted", "no such vector")
+
+
+def run(deck_path, require_op=False):
+    log_path = deck_path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace").lower()
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exit {result.returncode}")
+    for line in text.splitlines():
+        if any(word in line for word in FATAL):
+            raise SimulationError(f"{deck_path.name}: {line.strip()}")
+    # A failed operating point falls back to a transient one without an error.
+    if require_op and "transient op" in text:
+        raise SimulationError(f"{deck_path.name}: .op needed the transient fallback")
+    return log_path
+
+
+# ----------------------------------------------------------------------------
+# Settled transient
+# ----------------------------------------------------------------------------
+
+def transient_deck():
+    nodes = " ".join(f"v({node})" for node in post.TRANSIENT_NODES)
+    stop = (CYCLES + 0.75) * PERIOD
+    return (head("stability: settled transient, held inputs",
+                 [ROOT / "netlist/nyala_int1_core.sp", ROOT / "netlist/nyala_int2.sp",
+                  ROOT / "benches/common_sources.inc"])
+            + ".options rshunt=1e12\n"
+            + HELD_INPUTS
+            + SELECTS.format(p1d="p1d", p1db="p1db", p2d="p2d", p2db="p2db")
+            + """
+* integrators and their loads
+xint1 inp inn o1p o1n vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
++ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core
+xint2 v1p v1n o2p o2n vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
++ e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn vbp vbpc vbnc vbn vdd 0 nyala_int2
+"""
+            + INT1_LOAD.format(outp="o1p", outn="o1n", strobe="s1")
+            + INT2_LOAD.format(outp="o2p", outn="o2n", strobe="s2")
+            + """
+.ic v(xint1.xota.cmfb)=0.35 v(o1p)=0.55 v(o1n)=0.55 v(xint1.ap)=0.3 v(xint1.an)=0.3
++ v(xint1.bp)=0.3 v(xint1.bn)=0.3
++ v(xint2.xota.cmfb)=0.35 v(o2p)=0.55 v(o2n)=0.55 v(xint2.ap)=0.3 v(xint2.an)=0.3
++ v(xint2.bp)=0.3 v(xint2.bn)=0.3
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+            + f"tran 20n {stop:.6g}\n"
+            + f"wrdata {post.TRANSIENT_FILE} {nodes}\n"
+            + ".endc\n.end\n")
+
+
+# ----------------------------------------------------------------------------
+# Frozen phase: operating point and loop gains
+# ----------------------------------------------------------------------------
+
+def frozen_circuit(state, point, probe_file):
+    phases = dict(zip("p1 p1b p1d p1db p2 p2b p2d p2db".split(),
+                      (PHASE_ONE if state.phase == "p1" else PHASE_TWO).split()))
+    strobe = "vdd" if point["strobe"] > 0.5 * point["vdd"] else "0"
+    ordered = " ".join(phases[key] for key in "p1 p1b p1d p1db p2 p2b p2d p2db".split())
+    if state.integrator == "int1":
+        instance = ("xint inp inn outp outn vrefp vrefn vcm vcmx " + ordered
+                    + "\n+ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn"
+                    + " vbp vbpc vbnc vbn vdd 0 nyala_int1_core_probe\n")
+        load = INT1_LOAD
+    else:
+        instance = ("xint v1p v1n outp outn vrefp vrefn vcm vcmx " + ordered
+                    + "\n+ e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn"
+                    + " vbp vbpc vbnc vbn vdd 0 nyala_int2_probe\n")
+        load = INT2_LOAD
+    return (head(f"stability: {state.name}, {state.phase} frozen", [probe_file])
+            + SOURCES
+            + HELD_INPUTS
+            + SELECTS.format(**phases)
+            + "\n* integrator with static phases\n" + instance
+            + load.format(outp="outp", outn="outn", strobe=strobe))
+
+
+def write_probe(state, point, directory):
+    ota_lines, core = probe.probe_ota(
+        probe.find_subckt(os.environ["SIGNOFF_NETLIST"], "nyala_ota"))
+    ota_lines = probe.with_batteries(ota_lines, post.OTA_BATTERIES, point)
+
+    name = "nyala_int1_core" if state.integrator == "int1" else "nyala_int2"
+    source = ROOT / "netlist" / ("nyala_int1_core.sp" if state.integrator == "int1"
+                                 else "nyala_int2.sp")
+    integrator = probe.renamed(probe.find_subckt(source, name), name + "_probe",
+                               ("nyala_ota", "nyala_ota_probe"))
+    integrator = probe.with_batteries(
+        integrator, post.INTEGRATOR_BATTERIES[state.role], point)
+
+    path = directory / f"{state.name}_probe.sp"
+    path.write_text("\n".join(ota_lines + integrator) + "\n")
+    return path, core
+
+
+def frozen_deck(state, point, directory):
+    probe_file, core = write_probe(state, point, directory)
+    ota = "xint.xota"
+    checks = ["v(outp)", "v(outn)", f"v({ota}.cmfb)"]
+    checks += [f"l.{ota}.lbat_{instance}#branch" for instance in post.OTA_BATTERIES]
+    checks += [f"l.xint.lbat_{instance}#branch"
+               for instance in post.INTEGRATOR_BATTERIES[state.role]]
+    for device, model in core:
+        internal = f"@n.{ota}.{device}.n{model}"
+        checks += [f"{internal}[vds]", f"{internal}[vdss]"]
+
+    control = ["", ".control", "set num_threads=1", "set wr_singlescale",
+               "set wr_vecnames", "op"]
+    control += [f"print {check}" for check in checks]
+    for loop, sides in (("dm", ("p", "n")), ("cm", ("c",))):
+        for kind, source in (("v", "vinj"), ("i", "iinj")):
+            prefix = "@v" if kind == "v" else "@i"
+            for side in sides:
+                control.append(f"alter {prefix}.{ota}.{source}_{side}[acmag] = 1")
+                if side == "n":
+                    control.append(f"alter {prefix}.{ota}.{source}_{side}[acphase] = 180")
+            control.append(f"ac {SWEEP}")
+            control += loop_vectors(ota, loop, kind)
+            control.append(f"wrdata {state.name}_{loop}_{kind}.txt "
+                           "fwd_re fwd_im ret_re ret_im")
+            for side in sides:
+                control.append(f"alter {prefix}.{ota}.{source}_{side}[acmag] = 0")
+    control += [".endc", ".end", ""]
+    return frozen_circuit(state, point, probe_file.name) + "\n".join(control)
+
+
+def loop_vectors(ota, loop, kind):
+    """Forward and return quantities of one injection, as real and imaginary parts.
+
+    Voltages: the forward node drives the gates, the return node is the net
+    that the loop drives. Currents: the sense source carries the forward
+    current into the gates, and the injection source carries the return
+    current with the opposite sign.
+    """
+    sides = ("p", "n") if loop == "dm" else ("c",)
+
+    def term(pattern):
+        values = [pattern.format(side=side) for side in sides]
+        return values[0] if len(values) == 1 else f"({values[0]} - {values[1]})"
+
+    if kind == "v":
+        returns = {"p": "v(xint.ap)", "n": "v(xint.an)", "c": f"v({ota}.cmfb)"}
+        forward = term(f"v({ota}.probe_f{{side}})")
+        back = (returns["c"] if loop == "cm"
+                else f"({returns['p']} - {returns['n']})")
+    else:
+        forward = term(f"v.{ota}.vsen_{{side}}#branch")
+        back = "-" + term(f"v.{ota}.vinj_{{side}}#branch")
+    return [f"let fwd = {forward}", f"let ret = {back}",
+            "let fwd_re = real(fwd)", "let fwd_im = imag(fwd)",
+            "let ret_re = real(ret)", "let ret_im = imag(ret)"]
+
+
+# ----------------------------------------------------------------------------
+# Phase-2 settling step on int1
+# ----------------------------------------------------------------------------
+
+def step_deck(point, directory):
+    state = post.STATES[0]
+    probe_file, _ = write_probe(state, point, directory)
+    phases = dict(zip("p1 p1b p1d p1db p2 p2b p2d p2db".split(), PHASE_TWO.split()))
+    strobe = "vdd" if point["strobe"] > 0.5 * point["vdd"] else "0"
+    start = post.STEP_START
+    high, low = 0.80 + STEP_VOLTS / 2, 0.30 - STEP_VOLTS / 2
+    ordered = " ".join(phases[key] for key in "p1 p1b p1d p1db p2 p2b p2d p2db".split())
+    return (head("stability: int1 phase-2 step", [probe_file.name])
+            + SOURCES
+            + HELD_INPUTS
+            + SELECTS.format(**phases)
+            + f"""
+* differential reference step into Cs
+vstepp refstepp 0 pwl(0 0.80 {start:.4g} 0.80 {start + 1e-9:.4g} {high})
+vstepn refstepn 0 pwl(0 0.30 {start:.4g} 0.30 {start + 1e-9:.4g} {low})
+
+* integrator with static phases
+xint inp inn outp outn refstepp refstepn vcm vcmx {ordered}
++ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core_probe
+"""
+            + INT1_LOAD.format(outp="outp", outn="outn", strobe=strobe)
+            + f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {post.STEP_STOP:.4g} 0 0.2n
+let vod = v(outp) - v(outn)
+wrdata {post.STEP_FILE} vod
+.endc
+.end
+""")
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        deck = directory / "tran.sp"
+        deck.write_text(transient_deck())
+        run(deck)
+        points = post.operating_points(directory / post.TRANSIENT_FILE, vdd, PERIOD)
+
+        for state in post.STATES:
+            deck = directory / f"{state.name}.sp"
+            deck.write_text(frozen_deck(state, points[state.name], directory))
+            run(deck, require_op=True)
+
+        deck = directory / "step.sp"
+        deck.write_text(step_deck(points[post.STATES[0].name], directory))
+        run(deck, require_op=True)
+    except (SimulationError, probe.NetlistError, post.BenchDataError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return post.report(directory, vdd, PERIOD)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
