@@ -63,7 +63,10 @@ def noise_budget(phase1, phase2, ota, g1=G1, osr=OSR):
     phase1 is the density of the charge held at the end of phase 1 (across
     Cs minus across Cc), which maps one-to-one to the input. phase2 is the
     density across Cf at the end of phase 2, which maps through g1. ota is
-    the OTA input noise density in the band, which CDS shapes.
+    the OTA input noise density in the band, which CDS shapes. The OTA
+    flicker that reaches the phase-1 density below fs/2 is counted there as
+    sampled white noise, although CDS removes most of it, so the total
+    errs high.
     """
     freq2, psd2 = phase2
     referred2 = (freq2, np.asarray(psd2, dtype=float) / g1)

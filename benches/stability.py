@@ -14,13 +14,16 @@ import stability_probe as probe
 ROOT = Path(__file__).resolve().parent.parent
 
 CYCLES     = 30
-PERIOD     = 976.5625e-9
 SWEEP      = "dec 100 1 10G"
 STEP_VOLTS = 0.01
 
-# Phase levels per state: p1 p1b p1d p1db p2 p2b p2d p2db
-PHASE_ONE = "vdd 0 vdd 0 0 vdd 0 vdd"
-PHASE_TWO = "0 vdd 0 vdd vdd 0 vdd 0"
+# The step run holds its charged-capacitor sources through 100 Mohm instead,
+# because the companion model of a huge inductor loses the node voltages to
+# round-off and stops the first time step. Leakage of tens of pA then moves
+# the held voltages by a few mV, which the step cross-check tolerates.
+STEP_SERIES = "r 1e8"
+
+PHASES = ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db")
 
 
 # ----------------------------------------------------------------------------
@@ -40,8 +43,7 @@ def head(title, extra=()):
 
 SOURCES = """
 * supply, references and bias
-vsup   vsup 0 {vdd}
-rsup   vsup vdd 0.5
+vsup   vdd 0 {vdd}
 vrefp0 vrefp0 0 0.80
 rrefp  vrefp0 vrefp 100
 crefp  vrefp 0 100p
@@ -132,7 +134,7 @@ def run(deck_path, require_op=False):
 
 def transient_deck():
     nodes = " ".join(f"v({node})" for node in post.TRANSIENT_NODES)
-    stop = (CYCLES + 0.75) * PERIOD
+    stop = (CYCLES + 0.75) * post.PERIOD
     return (head("stability: settled transient, held inputs",
                  [ROOT / "netlist/nyala_int1_core.sp", ROOT / "netlist/nyala_int2.sp",
                   ROOT / "benches/common_sources.inc"])
@@ -159,7 +161,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
-            + f"tran 20n {stop:.6g}\n"
+            # 10 ns maximum step, because 20 ns stopped on "timestep too small" at tt
+            + f"tran 20n {stop:.6g} 0 10n\n"
             + f"wrdata {post.TRANSIENT_FILE} {nodes}\n"
             + ".endc\n.end\n")
 
@@ -168,33 +171,41 @@ set wr_vecnames
 # Frozen phase: operating point and loop gains
 # ----------------------------------------------------------------------------
 
-def frozen_circuit(state, point, probe_file):
-    phases = dict(zip("p1 p1b p1d p1db p2 p2b p2d p2db".split(),
-                      (PHASE_ONE if state.phase == "p1" else PHASE_TWO).split()))
+def phase_levels(active):
+    """Rail of every phase net while phase `active` (p1 or p2) is on."""
+    levels = {}
+    for net in PHASES:
+        inverted = net.endswith("b")
+        on = net.startswith(active) != inverted
+        levels[net] = "vdd" if on else "0"
+    return levels
+
+
+def frozen_circuit(state, point, probe_file, references=("vrefp", "vrefn"), title=None):
+    levels = phase_levels(state.phase)
     strobe = "vdd" if point["strobe"] > 0.5 * point["vdd"] else "0"
-    ordered = " ".join(phases[key] for key in "p1 p1b p1d p1db p2 p2b p2d p2db".split())
     if state.integrator == "int1":
-        instance = ("xint inp inn outp outn vrefp vrefn vcm vcmx " + ordered
-                    + "\n+ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn"
-                    + " vbp vbpc vbnc vbn vdd 0 nyala_int1_core_probe\n")
-        load = INT1_LOAD
+        inputs, selects, cell, load = ("inp inn", "d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn",
+                                       "nyala_int1_core_probe", INT1_LOAD)
     else:
-        instance = ("xint v1p v1n outp outn vrefp vrefn vcm vcmx " + ordered
-                    + "\n+ e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn"
-                    + " vbp vbpc vbnc vbn vdd 0 nyala_int2_probe\n")
-        load = INT2_LOAD
-    return (head(f"stability: {state.name}, {state.phase} frozen", [probe_file])
+        inputs, selects, cell, load = ("v1p v1n", "e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn",
+                                       "nyala_int2_probe", INT2_LOAD)
+    phases = " ".join(levels[net] for net in PHASES)
+    title = title or f"stability: {state.name}, {state.phase} frozen"
+    return (head(title, [probe_file])
             + SOURCES
             + HELD_INPUTS
-            + SELECTS.format(**phases)
-            + "\n* integrator with static phases\n" + instance
+            + SELECTS.format(**levels)
+            + "\n* integrator with static phases\n"
+            + f"xint {inputs} outp outn {' '.join(references)} vcm vcmx {phases}\n"
+            + f"+ {selects} vbp vbpc vbnc vbn vdd 0 {cell}\n"
             + load.format(outp="outp", outn="outn", strobe=strobe))
 
 
-def write_probe(state, point, directory):
+def write_probe(state, point, path, series=f"l {probe.BATTERY_HENRIES:g}"):
     ota_lines, core = probe.probe_ota(
         probe.find_subckt(os.environ["SIGNOFF_NETLIST"], "nyala_ota"))
-    ota_lines = probe.with_batteries(ota_lines, post.OTA_BATTERIES, point)
+    ota_lines = probe.with_batteries(ota_lines, post.OTA_BATTERIES, point, series)
 
     name = "nyala_int1_core" if state.integrator == "int1" else "nyala_int2"
     source = ROOT / "netlist" / ("nyala_int1_core.sp" if state.integrator == "int1"
@@ -202,15 +213,14 @@ def write_probe(state, point, directory):
     integrator = probe.renamed(probe.find_subckt(source, name), name + "_probe",
                                ("nyala_ota", "nyala_ota_probe"))
     integrator = probe.with_batteries(
-        integrator, post.INTEGRATOR_BATTERIES[state.role], point)
+        integrator, post.INTEGRATOR_BATTERIES[state.role], point, series)
 
-    path = directory / f"{state.name}_probe.sp"
     path.write_text("\n".join(ota_lines + integrator) + "\n")
     return path, core
 
 
 def frozen_deck(state, point, directory):
-    probe_file, core = write_probe(state, point, directory)
+    probe_file, core = write_probe(state, point, directory / f"{state.name}_probe.sp")
     ota = "xint.xota"
     checks = ["v(outp)", "v(outn)", f"v({ota}.cmfb)"]
     checks += [f"l.{ota}.lbat_{instance}#branch" for instance in post.OTA_BATTERIES]
@@ -273,27 +283,16 @@ def loop_vectors(ota, loop, kind):
 
 def step_deck(point, directory):
     state = post.STATES[0]
-    probe_file, _ = write_probe(state, point, directory)
-    phases = dict(zip("p1 p1b p1d p1db p2 p2b p2d p2db".split(), PHASE_TWO.split()))
-    strobe = "vdd" if point["strobe"] > 0.5 * point["vdd"] else "0"
-    start = post.STEP_START
+    probe_file, _ = write_probe(state, point, directory / "step_probe.sp", STEP_SERIES)
+    start, edge = post.STEP_START, post.STEP_START + 1e-9
     high, low = 0.80 + STEP_VOLTS / 2, 0.30 - STEP_VOLTS / 2
-    ordered = " ".join(phases[key] for key in "p1 p1b p1d p1db p2 p2b p2d p2db".split())
-    return (head("stability: int1 phase-2 step", [probe_file.name])
-            + SOURCES
-            + HELD_INPUTS
-            + SELECTS.format(**phases)
+    return (frozen_circuit(state, point, probe_file.name, ("refstepp", "refstepn"),
+                           "stability: int1 phase-2 step")
             + f"""
 * differential reference step into Cs
-vstepp refstepp 0 pwl(0 0.80 {start:.4g} 0.80 {start + 1e-9:.4g} {high})
-vstepn refstepn 0 pwl(0 0.30 {start:.4g} 0.30 {start + 1e-9:.4g} {low})
+vstepp refstepp 0 pwl(0 0.80 {start:.4g} 0.80 {edge:.4g} {high})
+vstepn refstepn 0 pwl(0 0.30 {start:.4g} 0.30 {edge:.4g} {low})
 
-* integrator with static phases
-xint inp inn outp outn refstepp refstepn vcm vcmx {ordered}
-+ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core_probe
-"""
-            + INT1_LOAD.format(outp="outp", outn="outn", strobe=strobe)
-            + f"""
 .control
 set num_threads=1
 set wr_singlescale
@@ -317,7 +316,7 @@ def main():
         deck = directory / "tran.sp"
         deck.write_text(transient_deck())
         run(deck)
-        points = post.operating_points(directory / post.TRANSIENT_FILE, vdd, PERIOD)
+        points = post.operating_points(directory / post.TRANSIENT_FILE, vdd, post.PERIOD)
 
         for state in post.STATES:
             deck = directory / f"{state.name}.sp"
@@ -330,7 +329,7 @@ def main():
     except (SimulationError, probe.NetlistError, post.BenchDataError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    return post.report(directory, vdd, PERIOD)
+    return post.report(directory, vdd, post.PERIOD)
 
 
 if __name__ == "__main__":

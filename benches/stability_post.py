@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -13,13 +14,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import edges, loop_gain_from_middlebrook, phase_margin, sample_at
-from model.spice_data import SpiceDataError, read_figures, read_wrdata
+from model.spice_data import SpiceDataError, read_wrdata
 
+PERIOD         = 976.5625e-9
 TRANSIENT_FILE = "tran.txt"
 STEP_FILE      = "step.txt"
 STEP_START     = 100e-9
 STEP_STOP      = 700e-9
 SAMPLE_LEAD    = 5e-9
+PLATEAU_MAX_HZ = 1e5
 
 VOCM_TOLERANCE = 5e-3
 SAT_MARGIN_MIN = 0.0
@@ -130,12 +133,24 @@ def read_injection(path):
 
 
 def loop_figures(freq, gain):
-    """Phase margin (deg), unity-gain frequency (Hz) and low-end gain (dB)."""
+    """Phase margin (deg), unity-gain frequency (Hz) and plateau gain (dB).
+
+    The margin is read from the largest |T| below PLATEAU_MAX_HZ upwards.
+    Below that plateau, gate and junction leakage of tens of pA shunts the
+    capacitive feedback of a frozen phase, so |T| falls again towards 1 Hz
+    and its angle there says nothing about settling within a phase.
+    """
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    band = np.nonzero(freq <= PLATEAU_MAX_HZ)[0]
+    if band.size == 0:
+        raise BenchDataError(f"sweep starts above {PLATEAU_MAX_HZ:g} Hz")
+    start = band[np.argmax(np.abs(gain[band]))]
     try:
-        margin, unity = phase_margin(freq, gain)
+        margin, unity = phase_margin(freq[start:], gain[start:])
     except ValueError as error:
         raise BenchDataError(str(error)) from None
-    return margin, unity, 20 * np.log10(abs(gain[0]))
+    return margin, unity, float(20 * np.log10(abs(gain[start])))
 
 
 def loop_gain(directory, state, loop):
@@ -151,6 +166,26 @@ def loop_gain(directory, state, loop):
 # ----------------------------------------------------------------------------
 # Operating-point checks
 # ----------------------------------------------------------------------------
+
+# printed values, device parameters (@n.x.xm1.n[vds]) included
+PRINTED = re.compile(r"^\s*([@A-Za-z_][^\s=]*)\s*=\s*"
+                     r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_printed(path):
+    """The `name = number` lines of an ngspice log as a dict."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: log not found")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise BenchDataError(f"{path}: no printed values")
+    return values
+
 
 def saturation_margins(figures):
     """Vds - Vdsat of every device printed as @...[vds] and @...[vdss]."""
@@ -260,10 +295,7 @@ def report(directory, vdd, period):
         margins = {}
         for state in STATES:
             point = points[state.name]
-            try:
-                logged = read_figures(directory / f"{state.name}.log")
-            except SpiceDataError as error:
-                raise BenchDataError(str(error)) from None
+            logged = read_printed(directory / f"{state.name}.log")
             count = len(OTA_BATTERIES) + len(INTEGRATOR_BATTERIES[state.role])
             error, device, margin, current = op_check(logged, point, count)
             figures[f"vocm_error{state.suffix}_mv"] = 1e3 * error
@@ -311,4 +343,4 @@ def report(directory, vdd, period):
 
 if __name__ == "__main__":
     sys.exit(report(os.environ.get("SIGNOFF_DIR", "."),
-                    float(os.environ.get("SIGNOFF_VDD", "1.2")), 976.5625e-9))
+                    float(os.environ.get("SIGNOFF_VDD", "1.2")), PERIOD))

@@ -1,13 +1,13 @@
 # ----------------------------------------------------------------------------
-# stability_probe.py  Loop-probe and anchor copies of the integrator netlists
+# stability_probe.py  Probed and charged-capacitor copies of the netlists
 # ----------------------------------------------------------------------------
 
 import re
 from pathlib import Path
 
 BATTERY_HENRIES = 1e15
-MOS_MODEL   = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
-CLOCK_GATES = ("p1", "p1b", "p2", "p2b")
+MOS_MODEL       = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
+CLOCK_GATES     = ("p1", "p1b", "p2", "p2b")
 
 
 class NetlistError(Exception):
@@ -139,6 +139,10 @@ def probe_ota(lines, name="nyala_ota_probe"):
     return body[:-1] + added + [".ends"], core
 
 
+# ----------------------------------------------------------------------------
+# Copies for the frozen phase
+# ----------------------------------------------------------------------------
+
 def instance_nets(lines, instance):
     for line in lines[1:-1]:
         tokens = line.split()
@@ -147,14 +151,18 @@ def instance_nets(lines, instance):
     raise NetlistError(f"{lines[0].split()[1]}: no instance {instance}")
 
 
-def with_batteries(lines, instances, voltages):
+def with_batteries(lines, instances, voltages, series=f"l {BATTERY_HENRIES:g}"):
     """Put a charged-capacitor model across each listed capacitor.
 
     The model is a DC source at the capacitor's voltage from the transient in
     series with a huge inductor, so it holds the charge state at DC and is an
     open circuit at every frequency of the sweep. `voltages` maps the
-    subcircuit's nets to their transient voltages.
+    subcircuit's nets to their transient voltages. `series` names the series
+    element and its value ("l 1e15" or "r 1e8"). A 1 Tohm series resistor
+    cannot stand in for the inductor, because gate and junction leakage of 5
+    to 40 pA per node would move the held voltages by volts.
     """
+    kind, value = series.split()
     added = ["* charged-capacitor models"]
     for instance in instances:
         plus, minus = instance_nets(lines, instance)
@@ -164,7 +172,7 @@ def with_batteries(lines, instances, voltages):
             raise NetlistError(f"{instance}: no transient voltage for net {error}") from None
         label = instance.lower()
         added += [
-            f"lbat_{label} {plus} bat_{label} {BATTERY_HENRIES:g}",
+            f"{kind}bat_{label} {plus} bat_{label} {value}",
             f"vbat_{label} bat_{label} {minus} dc {volts:.9f}",
         ]
     return lines[:-1] + added + lines[-1:]

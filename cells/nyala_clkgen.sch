@@ -202,9 +202,9 @@ C {lab_pin.sym} 860 970 0 1 {name=l173 lab=s2}
 C {lab_pin.sym} 860 1030 0 1 {name=l174 lab=vss}
 C {lab_pin.sym} 820 1000 0 0 {name=l175 lab=p1d}
 C {lab_pin.sym} 860 1000 0 1 {name=l176 lab=vss}
-T {w=0.6u/2.4u strobe inverter drives one latch} 880 940 0 0 0.2 0.2 {}
+T {w=0.6u/2.4u strobe NOR drives one latch} 880 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 1000 0 0 {name=MPS1A l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1500 970 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 1500 970 0 1 {name=l181 lab=p_s1}
 C {lab_pin.sym} 1500 1030 0 1 {name=l182 lab=s2}
 C {lab_pin.sym} 1460 1000 0 0 {name=l183 lab=p1d}
 C {lab_pin.sym} 1500 1000 0 1 {name=l184 lab=vdd}
@@ -364,10 +364,30 @@ C {lab_pin.sym} 1500 2430 0 1 {name=l346 lab=vss}
 C {lab_pin.sym} 1460 2400 0 0 {name=l347 lab=p2d}
 C {lab_pin.sym} 1500 2400 0 1 {name=l348 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 2600 0 0 {name=MPS2A l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} 220 2570 0 1 {name=l353 lab=p_s2}
 C {lab_pin.sym} 220 2630 0 1 {name=l354 lab=s1}
 C {lab_pin.sym} 180 2600 0 0 {name=l355 lab=p2d}
 C {lab_pin.sym} 220 2600 0 1 {name=l356 lab=vdd}
 T {Each NOR takes the other phase from its delayed output, so p1d falls before p2 rises and p2d before p1 rises.} -300 -170 0 0 0.25 0.25 {}
-T {s1 is p2d inverted and s2 is p1d inverted. A strobe rises only after the delayed phase has opened every DAC switch, so a new bit never reaches a closed one. The strobe stays high for the whole next phase, and the latch ignores its inputs until it falls.} -300 -140 0 0 0.25 0.25 {}
+T {s1 = NOR(p2, p2d) and s2 = NOR(p1, p1d). A strobe rises only after the delayed phase has opened every DAC switch, so a new bit never reaches a closed one, and it falls with the next phase, 2 ns before the delayed phase closes the DAC switches again. The strobe stays high for the whole next phase, and the latch ignores its inputs until it falls.} -300 -140 0 0 0.25 0.25 {}
 T {Phase 2 and the delayed drivers repeat the phase 1 sizes. Complements lag by one predriver, under 0.12 ns.} -300 -110 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 3000 0 0 {name=MNS1B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 2970 0 1 {name=ls1bd lab=s2}
+C {lab_pin.sym} 1460 3000 0 0 {name=ls1bg lab=p1}
+C {lab_pin.sym} 1500 3030 0 1 {name=ls1bs lab=vss}
+C {lab_pin.sym} 1500 3000 0 1 {name=ls1bb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3000 0 0 {name=MPS1B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 2970 0 1 {name=ls1bps lab=vdd}
+C {lab_pin.sym} 1780 3000 0 0 {name=ls1bpg lab=p1}
+C {lab_pin.sym} 1820 3030 0 1 {name=ls1bpd lab=p_s1}
+C {lab_pin.sym} 1820 3000 0 1 {name=ls1bpb lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 3200 0 0 {name=MNS2B l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1500 3170 0 1 {name=ls2bd lab=s1}
+C {lab_pin.sym} 1460 3200 0 0 {name=ls2bg lab=p2}
+C {lab_pin.sym} 1500 3230 0 1 {name=ls2bs lab=vss}
+C {lab_pin.sym} 1500 3200 0 1 {name=ls2bb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=MPS2B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 3170 0 1 {name=ls2bps lab=vdd}
+C {lab_pin.sym} 1780 3200 0 0 {name=ls2bpg lab=p2}
+C {lab_pin.sym} 1820 3230 0 1 {name=ls2bpd lab=p_s2}
+C {lab_pin.sym} 1820 3200 0 1 {name=ls2bpb lab=vdd}
