@@ -21,7 +21,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * 20 + 400 + 2 periods
-tran 20n 412.109375u
+tran 10n 412.109375u
 let vod1 = v(xmash.v1p) - v(xmash.v1n)
 let vod2 = v(xmash.v2p) - v(xmash.v2n)
 let ph1 = v(xmash.p1)

@@ -27,7 +27,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * (warmup + ncycles + 1) periods
-tran 20n 2032.2265625u
+tran 10n 2032.2265625u
 let vod1 = v(xmash.v1p) - v(xmash.v1n)
 let vod2 = v(xmash.v2p) - v(xmash.v2n)
 let ph1 = v(xmash.p1)

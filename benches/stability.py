@@ -17,6 +17,11 @@ CYCLES     = 30
 SWEEP      = "dec 100 1 10G"
 STEP_VOLTS = 0.01
 
+# Maximum steps of the held transient, tried in turn. ngspice stopped on
+# "timestep too small" at a clock edge (trouble at vrefp) with 20 ns at tt,
+# with 10 ns at ss_cold and with 13 ns, and every step gives the same state.
+MAX_STEPS = ("10n", "7n", "5n")
+
 # The step run holds its charged-capacitor sources through 100 Mohm instead,
 # because the companion model of a huge inductor loses the node voltages to
 # round-off and stops the first time step. Leakage of tens of pA then moves
@@ -117,11 +122,11 @@ def run(deck_path, require_op=False):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
                                 stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace").lower()
-    if result.returncode != 0:
-        raise SimulationError(f"{deck_path.name}: ngspice exit {result.returncode}")
     for line in text.splitlines():
         if any(word in line for word in FATAL):
             raise SimulationError(f"{deck_path.name}: {line.strip()}")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path.name}: ngspice exit {result.returncode}")
     # A failed operating point falls back to a transient one without an error.
     if require_op and "transient op" in text:
         raise SimulationError(f"{deck_path.name}: .op needed the transient fallback")
@@ -132,7 +137,7 @@ def run(deck_path, require_op=False):
 # Settled transient
 # ----------------------------------------------------------------------------
 
-def transient_deck():
+def transient_deck(max_step):
     nodes = " ".join(f"v({node})" for node in post.TRANSIENT_NODES)
     stop = (CYCLES + 0.75) * post.PERIOD
     return (head("stability: settled transient, held inputs",
@@ -161,8 +166,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
-            # 10 ns maximum step, because 20 ns stopped on "timestep too small" at tt
-            + f"tran 20n {stop:.6g} 0 10n\n"
+            + f"tran 20n {stop:.6g} 0 {max_step}\n"
             + f"wrdata {post.TRANSIENT_FILE} {nodes}\n"
             + ".endc\n.end\n")
 
@@ -314,8 +318,16 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         deck = directory / "tran.sp"
-        deck.write_text(transient_deck())
-        run(deck)
+        for attempt, max_step in enumerate(MAX_STEPS, start=1):
+            deck.write_text(transient_deck(max_step))
+            try:
+                run(deck)
+                break
+            except SimulationError as error:
+                if "timestep too small" not in str(error) or attempt == len(MAX_STEPS):
+                    raise
+                print(f"note: held transient retried after {max_step}: {error}",
+                      file=sys.stderr)
         points = post.operating_points(directory / post.TRANSIENT_FILE, vdd, post.PERIOD)
 
         for state in post.STATES:

@@ -78,10 +78,10 @@ C {lab_pin.sym} 720 -90 0 1 {name=l40 lab=nx}
 C {lab_pin.sym} 720 -120 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 680 -120 0 0 {name=l42 lab=vbnc}
 T {diode matches the unit NMOS cascode} 640 -75 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 40 0 0 {name=R2 w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 40 0 0 {name=R2 w=0.5u l=84u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 10 0 1 {name=l43 lab=nx}
 C {lab_pin.sym} 720 70 0 1 {name=l44 lab=vss}
-T {50 kohm, Iu R2 = Vdsat + 0.1 V of the sink} 660 85 0 0 0.2 0.2 {}
+T {44 kohm, Iu R2 sets the sink Vds. Shorter than R3 to leave the NMOS cascode in saturation at ff_hot.} 660 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 40 0 0 {name=MN4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 10 0 1 {name=l45 lab=vbpc}
 C {lab_pin.sym} 1020 70 0 1 {name=l46 lab=vss}

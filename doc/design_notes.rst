@@ -40,9 +40,11 @@ while the block was designed.
 1.4 Strobe delay set the simulation time
    The clock generator first ended each strobe with an rppd RC delay and
    2 um inverters. Alone it needed 670 time points per clock cycle. Because
-   the latch ignores its inputs while the strobe is high, the strobe is now
-   the inverted delayed phase, which needs no delay line and brought the
-   clock generator to 495 points per cycle.
+   the latch ignores its inputs while the strobe is high, each strobe is now
+   the NOR of the other phase and its delayed copy, which needs no delay
+   line and brought the clock generator to about 500 points per cycle. The
+   strobe falls with the next phase, 2 ns before the delayed phase closes
+   the DAC switches again.
 
 1.5 Latch repeated its previous decision
    The NAND inputs of the SR latch load the comparator nodes by state, so
@@ -62,6 +64,13 @@ while the block was designed.
    go too early, while the NMOS cascodes were still off, and the core crept
    for more than 10 us, so the release now needs both vbn and vbnc.
 
+1.8 NMOS cascodes out of saturation at ff_hot
+   The stability bench found M6 and M7 of the OTA 12 mV out of saturation
+   at ff_hot, with 0.16 V across them, while the folding sinks kept 163 mV
+   of margin. The vbnc resistor of the bias was shortened from 96 to 84 um
+   (50 to 44 kohm), after which the smallest saturation margin at ff_hot is
+   32 mV.
+
 2 Benches and simulator
 -----------------------
 
@@ -77,20 +86,36 @@ while the block was designed.
 
 2.3 Timestep failures at floating plates
    Plates that touch only capacitors while their switches are open stopped
-   the transient at reltol 1e-3 and 3e-4. A 1 Tohm shunt on every node
-   (rshunt) cured it. Its leakage is about 3e-19 C a cycle on a 0.3 V node,
+   the transient within the first cycles at reltol 1e-3 and 3e-4. A 1 Tohm
+   shunt on every node (rshunt) removed these early failures. Its leakage is about 3e-19 C a cycle on a 0.3 V node,
    far below the charge the pole fits resolve.
 
-2.4 Loose tolerances failed at the references
-   At reltol 1e-3 the modulator stopped at node vrefp after 4 to 37 us, with
-   or without an ESR on the reference capacitor. reltol 2e-4 with trtol 30
-   ran, at 283 points per cycle against 640 at reltol 1e-4.
+2.4 Whole-modulator transient stops at clock edges (open)
+   The modulator transient stops with "timestep too small" at node vrefp,
+   about 5 ns after a clock edge, when the next phase rises. It happened
+   after 1 to 160 cycles at reltol 1e-3, 3e-4, 2e-4 and 1e-4, with maximum
+   steps of 20, 10, 5, 3 and 2 ns, with gear and trap, with rshunt from
+   1e9 to 1e12, gmin 1e-10 and 1e-11, KLU, itl4 = 100, and with the
+   reference capacitor ideal, with a 1 or 10 ohm ESR, as a kit capacitor or
+   left out. The step size at failure (1e-20 s) shows that Newton no longer
+   converges at all, not that the error control asks for small steps. The
+   cause is not found yet. The first 40 cycles decide correctly, so the
+   circuit works, and mash_sine and mash_dc stay pending with this reason.
 
-2.5 Post scripts looked in the wrong folder
+2.5 Frozen-phase operating points drifted
+   Anchoring the floating nodes of a frozen phase with 1 Tohm to ground
+   failed every .op at 85 C. Gate and junction leakage of 30 to 290 pA per
+   node moved node a from 0.30 to 0.85 V, and anchoring nodes left the CMFB
+   loop open at DC. The stability and noise benches now hold each loop
+   capacitor at its transient charge with a source in series (1e15 H in the
+   stability bench, 1 Mohm and 100 Mohm in the noise bench), which leaves
+   the output common mode within 0.05 mV of the transient.
+
+2.6 Post scripts looked in the wrong folder
    signoff starts post scripts in the project root, so the first settle post
    found no data. The scripts now read the run folder from SIGNOFF_DIR.
 
-2.6 Start-up bench began at 0 V
+2.7 Start-up bench began at 0 V
    The start-up bench's first operating point took the supply ramp's value
    at t = 0. The supply source now carries its full value for the .op beside
    the ramp.

@@ -43,7 +43,38 @@ the assemblies are hand-written SPICE.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from transistor-level schematic netlists with
+estimated wire loads (no layout is drawn yet) and was made by
+`signoff sim signoff/nyala.toml BENCH --corner CORNER` on the design as
+committed. The figures of the whole sign-off at every corner are in
+build/signoff/nyala/report.json after `make check`.
+
+| Row                          | Limit          | tt        | ss_cold  | ff_hot   | Source    |
+|------------------------------|----------------|-----------|----------|----------|-----------|
+| pole_error_int1              | ≤ 2e-4         | 2.42e-5   | PENDING1 | PENDING2 | schematic |
+| pole_error_int2              | ≤ 2e-4         | 3.36e-5   | PENDING3 | PENDING4 | schematic |
+| settling_error               | ≤ 0.05 %       | 0.0209 %  | PENDING5 | PENDING6 | schematic |
+| phase_margin_dm_int1         | ≥ 60°          | 98.5°     | 105.8°   | 96.6°    | schematic |
+| phase_margin_cm_int1         | ≥ 60°          | 95.3°     | 98.5°    | 94.3°    | schematic |
+| phase_margin_dm_int2         | ≥ 60°          | 95.5°     | 102.4°   | 91.7°    | schematic |
+| phase_margin_cm_int2         | ≥ 60°          | 92.1°     | 96.2°    | 90.4°    | schematic |
+| bias_startup                 | ≤ 10 µs        | STARTUP1  | STARTUP2 | STARTUP3 | schematic |
+| noise_in_band (85 °C)        | ≤ 16 µV rms    | 11.58 µV  | 11.05 µV | 12.13 µV | .noise estimate, schematic |
+| transistor_cancellation      | ≤ 0.1          | not measured | not measured | not measured | schematic |
+| transistor_sndr              | ≥ 78 dB        | not measured | | | schematic |
+| power                        | ≤ 0.6 mW       | not measured | | | schematic |
+| sndr, sndr_peak, model_agreement | 78 dB, 82 dB, 1 % | model not built | | | model |
+
+The whole-modulator transient does not complete yet. ngspice stops it with
+"timestep too small" at node vrefp about 5 ns after a clock edge, after 1 to
+160 cycles, in every simulator setting tried (doc/design_notes.rst, 2.4). The
+first 40 cycles run correctly and drew 123 to 176 µA at 1.2 V (0.15 to
+0.21 mW), which is not a row figure. The noise figures were made before the
+vbnc resistor was shortened from 96 to 84 um, the tt and ss_cold margins
+before it as well, and ff_hot after it.
+
+The rows still open are listed, with their reasons, in signoff/pending, which
+CI prints after every run.
 
 ## 3 Use
 
