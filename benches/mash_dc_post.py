@@ -2,16 +2,15 @@
 # mash_dc_post.py  E1 cancellation of the transistor modulator
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mash_samples import cycle_samples
+from mash_samples import read_run
 from model.measure import e1_leak
-from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
+from model.spice_data import fail
 
 WARMUP = 20
 RECORD = 400
@@ -19,14 +18,7 @@ INPUT_V = 0.2113
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        fail("SIGNOFF_VDD is not set")
-    try:
-        data = read_wrdata(run_path("mash.txt"), ["vod1", "vod2", "ph1", "ph2", "q1", "q2", "isup"])
-        samples = cycle_samples(data, vdd)
-    except (SpiceDataError, ValueError) as error:
-        fail(str(error))
+    _, samples, _ = read_run()
     if len(samples["v1"]) < WARMUP + RECORD:
         fail(f"{len(samples['v1'])} cycles in the record, need {WARMUP + RECORD}")
 

@@ -2,9 +2,12 @@
 # mash_samples.py  per-cycle samples of a modulator transient
 # ----------------------------------------------------------------------------
 
+import os
+
 import numpy as np
 
 from model.measure import edges, sample_at
+from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 SAMPLE_BEFORE_EDGE = 2e-9
 # the clock generator may pulse a phase while the supply settles at t = 0
@@ -50,3 +53,17 @@ def cycle_samples(data, vdd):
         "y2": np.where(y2 > threshold, 1, -1),
         "t_end": end2[:len(v1)],
     }
+
+
+def read_run():
+    """The modulator record of the current run, its samples and its supply."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        fail("SIGNOFF_VDD is not set")
+    try:
+        data = read_wrdata(run_path("mash.txt"),
+                           ["vod1", "vod2", "ph1", "ph2", "q1", "q2", "isup"])
+        samples = cycle_samples(data, vdd)
+    except (SpiceDataError, ValueError) as error:
+        fail(str(error))
+    return data, samples, vdd

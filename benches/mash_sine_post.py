@@ -2,16 +2,15 @@
 # mash_sine_post.py  transistor SNDR and supply power
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from mash_samples import cycle_samples
+from mash_samples import read_run
 from model.measure import combine, sndr_db, supply_power_mw
-from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
+from model.spice_data import fail
 
 WARMUP = 32
 RECORD = 2048
@@ -20,14 +19,7 @@ BAND_BINS = 8
 
 
 def main():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        fail("SIGNOFF_VDD is not set")
-    try:
-        data = read_wrdata(run_path("mash.txt"), ["vod1", "vod2", "ph1", "ph2", "q1", "q2", "isup"])
-        samples = cycle_samples(data, vdd)
-    except (SpiceDataError, ValueError) as error:
-        fail(str(error))
+    data, samples, vdd = read_run()
 
     y = combine(samples["y1"], samples["y2"])
     if len(y) < WARMUP + RECORD:

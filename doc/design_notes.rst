@@ -71,6 +71,16 @@ while the block was designed.
    (50 to 44 kohm), after which the smallest saturation margin at ff_hot is
    32 mV.
 
+1.9 Output stack too tall at ff_hot (open)
+   At ff_hot the settle bench read 0.275 % against 0.05 % and pole2 read
+   3.97e-4 against 2e-4, while tt and ss_cold met both with margin. The
+   constant-gm bias raises every saturation voltage at fast and hot, so the
+   low output side (0.36 V at the largest settle step, 0.44 V at the pole2
+   holds) puts M6/M7 in triode. The first attempt, the shorter vbnc
+   resistor of 1.8, fixed the common-mode point only. The next attempt must
+   lower the folding node further and the saturation voltages of M4 to M7,
+   trading the 40 to 80 mV of sink margin that ss_cold still has.
+
 2 Benches and simulator
 -----------------------
 

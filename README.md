@@ -51,14 +51,15 @@ build/signoff/nyala/report.json after `make check`.
 
 | Row                          | Limit          | tt        | ss_cold  | ff_hot   | Source    |
 |------------------------------|----------------|-----------|----------|----------|-----------|
-| pole_error_int1              | ≤ 2e-4         | 2.42e-5   | PENDING1 | PENDING2 | schematic |
-| pole_error_int2              | ≤ 2e-4         | 3.36e-5   | PENDING3 | PENDING4 | schematic |
-| settling_error               | ≤ 0.05 %       | 0.0209 %  | PENDING5 | PENDING6 | schematic |
+| pole_error_int1              | ≤ 2e-4         | 2.42e-5   | 4.69e-6  | 1.65e-4  | schematic |
+| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples | MISMATCH | | | schematic |
+| pole_error_int2              | ≤ 2e-4         | 3.36e-5   | 1.91e-5  | 3.97e-4 (missed) | schematic |
+| settling_error               | ≤ 0.05 %       | 0.0209 %  | 0.0034 % | 0.275 % (missed) | schematic |
 | phase_margin_dm_int1         | ≥ 60°          | 98.5°     | 105.8°   | 96.6°    | schematic |
 | phase_margin_cm_int1         | ≥ 60°          | 95.3°     | 98.5°    | 94.3°    | schematic |
 | phase_margin_dm_int2         | ≥ 60°          | 95.5°     | 102.4°   | 91.7°    | schematic |
 | phase_margin_cm_int2         | ≥ 60°          | 92.1°     | 96.2°    | 90.4°    | schematic |
-| bias_startup                 | ≤ 10 µs        | STARTUP1  | STARTUP2 | STARTUP3 | schematic |
+| bias_startup                 | ≤ 10 µs        | 0 µs      | 0 µs     | 0 µs     | schematic |
 | noise_in_band (85 °C)        | ≤ 16 µV rms    | 11.58 µV  | 11.05 µV | 12.13 µV | .noise estimate, schematic |
 | transistor_cancellation      | ≤ 0.1          | not measured | not measured | not measured | schematic |
 | transistor_sndr              | ≥ 78 dB        | not measured | | | schematic |
@@ -68,8 +69,12 @@ build/signoff/nyala/report.json after `make check`.
 The whole-modulator transient does not complete yet. ngspice stops it with
 "timestep too small" at node vrefp about 5 ns after a clock edge, after 1 to
 160 cycles, in every simulator setting tried (doc/design_notes.rst, 2.4). The
-first 40 cycles run correctly and drew 123 to 176 µA at 1.2 V (0.15 to
-0.21 mW), which is not a row figure. The noise figures were made before the
+runs that did complete show the modulator working. An 80-cycle standalone
+ngspice run at tt with the held 0.2113 V input of mash_dc decided stage 1
+correctly, kept the second integrator within ±0.153 V differential and
+gave an E1 regression of 0.036 over cycles 10 to 79 (the row's limit is
+0.1 over 400 cycles). Runs of the first 40 cycles drew 123 to 176 µA at
+1.2 V (0.15 to 0.21 mW). None of these is a row figure. The noise figures were made before the
 vbnc resistor was shortened from 96 to 84 um, the tt and ss_cold margins
 before it as well, and ff_hot after it.
 
