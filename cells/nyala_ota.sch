@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {nyala_ota.sch  folded cascode OTA with switched-capacitor CMFB} -400 -760 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+nyala_ota.sch  folded cascode OTA with switched-capacitor CMFB
+------------------------------------------------------------} -400 -820 0 0 0.3 0.3 {}
 T {Output on one side falls as the input on the same side rises.} -400 -720 0 0 0.25 0.25 {}
 T {Units: NMOS 4u/2u and PMOS 12u/2u at the bias current density.} -400 -695 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -640 0 0 {name=p1 lab=inp}

@@ -31,8 +31,8 @@ yet" means exactly that.
      - g2 = 1/6, Cf = 1.5 pF, Cc = 1 pF, OTA of 50 dB or more.
      - pole2 at every corner (CI). The charge-model pytest waits for the
        model.
-     - pole2 at tt while designing: 2.2e-5 (signed -2.2e-5, standalone
-       first cut with bench bias). CI figures in the README.
+     - pole2 (signoff sim): 3.4e-5 at tt and 1.9e-5 at ss_cold, met;
+       4.0e-4 at ff_hot, missed and pending (output headroom, DR-7).
    * - DR-2
      - Noise budget did not close at the fast corner with 2 pF capacitors.
      - high
@@ -77,8 +77,11 @@ yet" means exactly that.
      - Output headroom was set at the wrong corner.
      - medium
      - Output stack sized for fast, hot, low rppd at 1.08 V.
-     - The crossing runs with Vds - Vdsat of each stack device.
-     - Not run yet.
+     - The crossing runs with Vds - Vdsat of each stack device. The stability
+       bench prints the smallest saturation margin at each corner.
+     - Crossings not run yet. Already at ff_hot (1.32 V) the NMOS cascodes
+       leave saturation at the low output side, so settling_error and
+       pole_error_int2 miss there (README).
    * - DR-8
      - A symmetric Hann window fails an ideal modulator at 2048 samples.
      - medium
