@@ -44,23 +44,23 @@ the assemblies are hand-written SPICE.
 ## 2 Results
 
 Every figure below comes from transistor-level schematic netlists with
-estimated wire loads (no layout is drawn yet) and was made by
-`signoff sim signoff/nyala.toml BENCH --corner CORNER` on the design as
-committed. The figures of the whole sign-off at every corner are in
-build/signoff/nyala/report.json after `make check`.
+estimated wire loads (no layout is drawn yet). They were made by one
+`signoff run signoff/nyala.toml` inside `.ci/run`, on a clean clone of the
+design of commit f855c78, whose circuits and benches this README describes.
+`make check` leaves every figure in build/signoff/nyala/report.json.
 
 | Row                          | Limit          | tt        | ss_cold  | ff_hot   | Source    |
 |------------------------------|----------------|-----------|----------|----------|-----------|
-| pole_error_int1              | ≤ 2e-4         | 2.42e-5   | 4.69e-6  | 1.65e-4  | schematic |
-| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples | MISMATCH | | | schematic |
-| pole_error_int2              | ≤ 2e-4         | 3.36e-5   | 1.91e-5  | 3.97e-4 (missed) | schematic |
-| settling_error               | ≤ 0.05 %       | 0.0209 %  | 0.0034 % | 0.275 % (missed) | schematic |
+| pole_error_int1              | ≤ 2e-4         | 1.05e-5   | 4.69e-6  | 1.65e-4  | schematic |
+| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples | 7.0e-6 to 1.42e-5 | | | schematic |
+| pole_error_int2              | ≤ 2e-4         | 2.13e-5   | 1.91e-5  | 3.97e-4 (missed) | schematic |
+| settling_error               | ≤ 0.05 %       | 0.0088 %  | 0.0034 % | 0.275 % (missed) | schematic |
 | phase_margin_dm_int1         | ≥ 60°          | 98.5°     | 105.8°   | 96.6°    | schematic |
 | phase_margin_cm_int1         | ≥ 60°          | 95.3°     | 98.5°    | 94.3°    | schematic |
 | phase_margin_dm_int2         | ≥ 60°          | 95.5°     | 102.4°   | 91.7°    | schematic |
 | phase_margin_cm_int2         | ≥ 60°          | 92.1°     | 96.2°    | 90.4°    | schematic |
 | bias_startup                 | ≤ 10 µs        | 0 µs      | 0 µs     | 0 µs     | schematic |
-| noise_in_band (85 °C)        | ≤ 16 µV rms    | 11.58 µV  | 11.05 µV | 12.13 µV | .noise estimate, schematic |
+| noise_in_band (85 °C)        | ≤ 16 µV rms    | 11.57 µV  | 11.04 µV | 12.13 µV | .noise estimate, schematic |
 | transistor_cancellation      | ≤ 0.1          | not measured | not measured | not measured | schematic |
 | transistor_sndr              | ≥ 78 dB        | not measured | | | schematic |
 | power                        | ≤ 0.6 mW       | not measured | | | schematic |
@@ -74,9 +74,8 @@ ngspice run at tt with the held 0.2113 V input of mash_dc decided stage 1
 correctly, kept the second integrator within ±0.153 V differential and
 gave an E1 regression of 0.036 over cycles 10 to 79 (the row's limit is
 0.1 over 400 cycles). Runs of the first 40 cycles drew 123 to 176 µA at
-1.2 V (0.15 to 0.21 mW). None of these is a row figure. The noise figures were made before the
-vbnc resistor was shortened from 96 to 84 um, the tt and ss_cold margins
-before it as well, and ff_hot after it.
+1.2 V (0.15 to 0.21 mW). None of these is a row figure. In the same CI run mash_sine stopped at 63 us
+and mash_dc at 110 us (tt) and 5.9 us (ff_hot).
 
 The rows still open are listed, with their reasons, in signoff/pending, which
 CI prints after every run.
@@ -98,8 +97,14 @@ At the last setting, which mash_sine and mash_dc use, the 2080 cycles of
 mash_sine need about 1.7 hours, beyond signoff's 30 minutes for one run and
 CI's two hours, besides the timestep failures above.
 
-The wall time of `.ci/run` on 8 cores and the CPU minutes of each bench are
-given in section 2.2 from the last CI run that was recorded.
+### 2.2 CI time
+
+The clean-clone `.ci/run` of commit f855c78 took 30 min 26 s of wall time on
+8 cores and 207 min of user CPU time, ending in SIGNOFF OPEN. The sign-off's
+spec check took 1810 s of it. mash_dc ran its ss_cold corner until its 30
+minutes ran out, and mash_sine stopped after 63 µs of its record, so a run
+in which both complete would take longer. The CPU minutes of each bench were
+not extracted from that run's logs.
 
 ## 3 Use
 
