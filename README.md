@@ -75,7 +75,7 @@ correctly, kept the second integrator within ±0.153 V differential and
 gave an E1 regression of 0.036 over cycles 10 to 79 (the row's limit is
 0.1 over 400 cycles). Runs of the first 40 cycles drew 123 to 176 µA at
 1.2 V (0.15 to 0.21 mW). None of these is a row figure. In the same CI run mash_sine stopped at 63 us
-and mash_dc at 110 us (tt) and 5.9 us (ff_hot).
+and mash_dc at 110 µs (tt), 118 µs (ss_cold) and 5.9 µs (ff_hot).
 
 The rows still open are listed, with their reasons, in signoff/pending, which
 CI prints after every run.
@@ -101,9 +101,9 @@ CI's two hours, besides the timestep failures above.
 
 The clean-clone `.ci/run` of commit f855c78 took 30 min 26 s of wall time on
 8 cores and 207 min of user CPU time, ending in SIGNOFF OPEN. The sign-off's
-spec check took 1810 s of it. mash_dc ran its ss_cold corner until its 30
-minutes ran out, and mash_sine stopped after 63 µs of its record, so a run
-in which both complete would take longer. The CPU minutes of each bench were
+spec check took 1810 s of it. mash_dc stopped at 110 µs (tt), 118 µs
+(ss_cold) and 5.9 µs (ff_hot) of its 412 µs record and mash_sine at 63 µs of
+2032 µs, so a run in which both complete would take far longer. The CPU minutes of each bench were
 not extracted from that run's logs.
 
 ## 3 Use
