@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out once by a short script and edited as the source since.} -300 -600 0 0 0.2 0.2 {}
+T {Edited by hand as the source. Its first version was typed out by a one-off script that is not kept.} -300 -600 0 0 0.2 0.2 {}
 T {------------------------------------------------------------\nnyala_bias.sch  Constant-gm bias, cascode gates and start-up\n------------------------------------------------------------} -400 -700 0 0 0.3 0.3 {}
 C {opin.sym} -380 -560 0 0 {name=p1 lab=vbp}
 C {opin.sym} -380 -540 0 0 {name=p2 lab=vbpc}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out once by a short script and edited as the source since.} -300 -600 0 0 0.2 0.2 {}
+T {Edited by hand as the source. Its first version was typed out by a one-off script that is not kept.} -300 -600 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 nyala_dacsel.sch  phase-gated select for one DAC switch pair
 ------------------------------------------------------------} -300 -560 0 0 0.3 0.3 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out once by a short script and edited as the source since.} -300 -600 0 0 0.2 0.2 {}
+T {Edited by hand as the source. Its first version was typed out by a one-off script that is not kept.} -300 -600 0 0 0.2 0.2 {}
 T {------------------------------------------------------------
 nyala_latch.sch  StrongARM comparator with SR latch
 ------------------------------------------------------------} -300 -560 0 0 0.3 0.3 {}
@@ -57,23 +57,23 @@ C {lab_pin.sym} 220 -200 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 -200 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -230 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 540 -170 0 1 {name=l30 lab=xa}
-C {lab_pin.sym} 500 -200 0 0 {name=l31 lab=strobe_reset}
+C {lab_pin.sym} 500 -200 0 0 {name=l31 lab=strobe_tail}
 C {lab_pin.sym} 540 -200 0 1 {name=l32 lab=vdd}
-T {w=0.5u precharge of all four nodes, no memory} 560 -260 0 0 0.2 0.2 {}
+T {w=0.5u precharge of all four nodes, no memory, gate on strobe_tail with the tail} 560 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 -200 0 0 {name=MR2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -230 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 860 -170 0 1 {name=l34 lab=xb}
-C {lab_pin.sym} 820 -200 0 0 {name=l35 lab=strobe_reset}
+C {lab_pin.sym} 820 -200 0 0 {name=l35 lab=strobe_tail}
 C {lab_pin.sym} 860 -200 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -200 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 -230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 1180 -170 0 1 {name=l38 lab=dp}
-C {lab_pin.sym} 1140 -200 0 0 {name=l39 lab=strobe_reset}
+C {lab_pin.sym} 1140 -200 0 0 {name=l39 lab=strobe_tail}
 C {lab_pin.sym} 1180 -200 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -200 0 0 {name=MR4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 -230 0 1 {name=l41 lab=vdd}
 C {lab_pin.sym} 1500 -170 0 1 {name=l42 lab=dn}
-C {lab_pin.sym} 1460 -200 0 0 {name=l43 lab=strobe_reset}
+C {lab_pin.sym} 1460 -200 0 0 {name=l43 lab=strobe_tail}
 C {lab_pin.sym} 1500 -200 0 1 {name=l44 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=MNBA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -230 0 1 {name=l45 lab=xab}
@@ -96,9 +96,10 @@ C {lab_pin.sym} 860 -30 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 860 30 0 1 {name=l58 lab=xbb}
 C {lab_pin.sym} 820 0 0 0 {name=l59 lab=xb}
 C {lab_pin.sym} 860 0 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MNBA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sb = NAND(xab, strobe): w=1u series pair, xab on top, strobe at the bottom (on before a decision)} 1200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 0 0 0 {name=MNBA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l61 lab=sb}
-C {lab_pin.sym} 1180 30 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1180 30 0 1 {name=l62 lab=n_ga}
 C {lab_pin.sym} 1140 0 0 0 {name=l63 lab=xab}
 C {lab_pin.sym} 1180 0 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=MPBA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -106,9 +107,10 @@ C {lab_pin.sym} 1500 -30 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} 1500 30 0 1 {name=l66 lab=sb}
 C {lab_pin.sym} 1460 0 0 0 {name=l67 lab=xab}
 C {lab_pin.sym} 1500 0 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNBB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rb = NAND(xbb, strobe), same sizes} 1840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MNBB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l69 lab=rb}
-C {lab_pin.sym} 1820 30 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 1820 30 0 1 {name=l70 lab=n_gb}
 C {lab_pin.sym} 1780 0 0 0 {name=l71 lab=xbb}
 C {lab_pin.sym} 1820 0 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MPBB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -121,13 +123,13 @@ C {lab_pin.sym} 540 170 0 1 {name=l77 lab=q}
 C {lab_pin.sym} 540 230 0 1 {name=l78 lab=n_s}
 C {lab_pin.sym} 500 200 0 0 {name=l79 lab=sb}
 C {lab_pin.sym} 540 200 0 1 {name=l80 lab=vss}
-T {w=1u SR latch drives 30 fF} 560 140 0 0 0.2 0.2 {}
+T {w=1u SR latch drives 30 fF, MPSA 1.2u so a balanced state resolves to q = 1} 560 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 200 0 0 {name=MNSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 170 0 1 {name=l81 lab=n_s}
 C {lab_pin.sym} 860 230 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 820 200 0 0 {name=l83 lab=qb}
 C {lab_pin.sym} 860 200 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=MPSA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=MPSA l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 170 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1180 230 0 1 {name=l86 lab=q}
 C {lab_pin.sym} 1140 200 0 0 {name=l87 lab=sb}
@@ -157,11 +159,35 @@ C {lab_pin.sym} 860 370 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 860 430 0 1 {name=l106 lab=qb}
 C {lab_pin.sym} 820 400 0 0 {name=l107 lab=q}
 C {lab_pin.sym} 860 400 0 1 {name=l108 lab=vdd}
+T {w=1u strobe NMOS of the sb NAND, below MNBA2} 1200 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 400 0 0 {name=MNGA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 370 0 1 {name=lg1 lab=n_ga}
+C {lab_pin.sym} 1180 430 0 1 {name=lg2 lab=vss}
+C {lab_pin.sym} 1140 400 0 0 {name=lg3 lab=strobe}
+C {lab_pin.sym} 1180 400 0 1 {name=lg4 lab=vss}
+T {w=1u pulls sb high (hold) as the strobe falls} 1520 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=MPGA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1500 370 0 1 {name=lg5 lab=vdd}
+C {lab_pin.sym} 1500 430 0 1 {name=lg6 lab=sb}
+C {lab_pin.sym} 1460 400 0 0 {name=lg7 lab=strobe}
+C {lab_pin.sym} 1500 400 0 1 {name=lg8 lab=vdd}
+T {w=1u strobe NMOS of the rb NAND, below MNBB2} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MNGB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=lg9 lab=n_gb}
+C {lab_pin.sym} 1820 430 0 1 {name=lg10 lab=vss}
+C {lab_pin.sym} 1780 400 0 0 {name=lg11 lab=strobe}
+C {lab_pin.sym} 1820 400 0 1 {name=lg12 lab=vss}
+T {w=1u pulls rb high (hold) as the strobe falls} 1200 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 600 0 0 {name=MPGB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 570 0 1 {name=lg13 lab=vdd}
+C {lab_pin.sym} 1180 630 0 1 {name=lg14 lab=rb}
+C {lab_pin.sym} 1140 600 0 0 {name=lg15 lab=strobe}
+C {lab_pin.sym} 1180 600 0 1 {name=lg16 lab=vdd}
 T {xa falls when inp is above inn and sets q.} -300 -290 0 0 0.25 0.25 {}
-T {Both x nodes sit high during precharge, so the SR latch holds.} -300 -260 0 0 0.25 0.25 {}
-T {The NAND inputs load xa and xb by state, which gave over 1 mV of hysteresis without the buffers.} -300 -230 0 0 0.25 0.25 {}
-T {strobe buffers: the tail follows two inverters, the precharge four} -300 400 0 0 0.2 0.2 {}
-T {The precharge must start after the tail is off. A precharge that overlaps the tail lets an input that reversed during the decision flip the latch as the strobe falls.} -300 430 0 0 0.2 0.2 {}
+T {sb = NAND(xab, strobe) and rb = NAND(xbb, strobe). Both go high as soon as the strobe input falls, one gate ahead of the tail and the precharge, so the SR latch holds the bit from the strobe fall to the next decision whatever the comparator does meanwhile. At the strobe rise the x nodes are still precharged high, so xab and xbb are low and sb and rb stay high until a decision arrives.} -300 -260 0 0 0.25 0.25 {}
+T {The SR latch inputs load xa and xb by state, which gave over 1 mV of hysteresis without the buffers; the small first inverters keep the load on xa and xb equal.} -300 -230 0 0 0.25 0.25 {}
+T {strobe buffers: two inverters drive the tail and the precharge together (strobe_tail)} -300 400 0 0 0.2 0.2 {}
+T {The strobe gating of sb and rb keeps the held bit from seeing the comparator once the strobe falls, so the precharge needs no delayed copy of the strobe.} -300 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 560 0 0 {name=MNS1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 530 0 1 {name=ls1d lab=strobe_b}
 C {lab_pin.sym} -220 560 0 0 {name=ls1g lab=strobe}
@@ -183,24 +209,3 @@ C {lab_pin.sym} 20 450 0 1 {name=ls4s lab=vdd}
 C {lab_pin.sym} -20 480 0 0 {name=ls4g lab=strobe_b}
 C {lab_pin.sym} 20 510 0 1 {name=ls4d lab=strobe_tail}
 C {lab_pin.sym} 20 480 0 1 {name=ls4b lab=vdd}
-T {L=0.5u for about 0.3 ns more delay} 200 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=MNS3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 530 0 1 {name=ls5d lab=strobe_c}
-C {lab_pin.sym} 180 560 0 0 {name=ls5g lab=strobe_tail}
-C {lab_pin.sym} 220 590 0 1 {name=ls5s lab=vss}
-C {lab_pin.sym} 220 560 0 1 {name=ls5b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 480 0 0 {name=MPS3 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 450 0 1 {name=ls6s lab=vdd}
-C {lab_pin.sym} 180 480 0 0 {name=ls6g lab=strobe_tail}
-C {lab_pin.sym} 220 510 0 1 {name=ls6d lab=strobe_c}
-C {lab_pin.sym} 220 480 0 1 {name=ls6b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 560 0 0 {name=MNS4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 530 0 1 {name=ls7d lab=strobe_reset}
-C {lab_pin.sym} 380 560 0 0 {name=ls7g lab=strobe_c}
-C {lab_pin.sym} 420 590 0 1 {name=ls7s lab=vss}
-C {lab_pin.sym} 420 560 0 1 {name=ls7b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=MPS4 l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 450 0 1 {name=ls8s lab=vdd}
-C {lab_pin.sym} 380 480 0 0 {name=ls8g lab=strobe_c}
-C {lab_pin.sym} 420 510 0 1 {name=ls8d lab=strobe_reset}
-C {lab_pin.sym} 420 480 0 1 {name=ls8b lab=vdd}

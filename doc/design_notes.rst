@@ -81,6 +81,44 @@ while the block was designed.
    lower the folding node further and the saturation voltages of M4 to M7,
    trading the 40 to 80 mV of sink margin that ss_cold still has.
 
+1.10 Clock generator set the modulator's simulation cost
+   The first clock generator switched 30 stages in turn at every clock
+   edge, with three-inverter delay chains and two-inverter feedback delays
+   of long devices. Alone it took 18000 Newton iterations for 12 clock
+   cycles at tt, which set the whole modulator's cost of 3.4 s per cycle.
+   Each phase now has one NOR, one driver pair whose first inverter gives
+   the complement, one slow L = 1 um inverter before the delayed driver
+   pair, and one slow inverter loaded by 73 fF of cap_cmim in the feedback
+   to the other NOR (42 devices against 72). Alone it takes 12000
+   iterations for the same 12 cycles. At tt, p1 to p1d is 1.1 ns and p1d
+   to p2 is 2.0 ns (1.5 and 3.1 ns at ss_cold, 1.0 and 1.5 ns at ff_hot),
+   and the modulator's V1 samples moved by at most 16 uV against the old
+   generator over 10 cycles with the same bits.
+
+1.11 Duplicated y1 selects
+   Int2's y1 selects gated the same bit with the same delayed phase 1 as
+   stage 1's predictor selects of the opposite side, so four of the eight
+   select cells repeated four others. Int2's y1 plates now take stage 1's
+   phase 1 selects, which removes 16 devices and four switching nodes.
+
+1.12 Held bit changed during the next phase
+   In whole-modulator runs at ff_hot latch 1 changed y1 during the phase
+   after its decision, in cycles where the prediction had moved V1 across
+   zero, so the DACs of the two stages used different bits. A latch bench
+   at every corner, with the input reversed by 0.25 V while the strobe was
+   high, never flipped, and neither did the modulator with reltol 1e-4 and
+   the default trtol. The flips came from the loose step control of the
+   modulator benches, which let the still-latched comparator jump to its
+   other state inside one 0.19 ns step while its input moved. Two changes
+   remove the case from the circuit. The SR latch now takes set and reset
+   through NAND gates of the strobe input, so it ignores the comparator as
+   soon as the strobe falls, and the precharge no longer needs its own
+   delayed copy of the strobe. Each strobe is also a pulse that lasts only
+   for the gap after its integrator's phase (3.0 ns at tt, 4.7 ns at
+   ss_cold, 2.4 ns at ff_hot), so the comparator is precharged again before
+   the prediction moves its input. The latch resolves 0.2 mV in 1.0 ns at
+   tt, 1.9 ns at ss_cold and 0.65 ns at ff_hot.
+
 2 Benches and simulator
 -----------------------
 

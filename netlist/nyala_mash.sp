@@ -28,13 +28,12 @@ xsel2n y1b y1  p2d p2db d2np d2nn vdd vss nyala_dacsel
 * ----------------------------------------------------------------------------
 * Stage 2
 * ----------------------------------------------------------------------------
+* y1 enters int2 with a plus sign, so int2's y1 plates take stage 1's
+* phase 1 selects of the opposite side
 xint2 v1p v1n v2p v2n vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
-+ e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn vbp vbpc vbnc vbn vdd vss nyala_int2
++ d1np d1nn d1pp d1pn e2pp e2pn e2np e2nn vbp vbpc vbnc vbn vdd vss nyala_int2
 xlatch2 v2p v2n s2 y2 y2b vdd vss nyala_latch
 
-* y1 enters with a plus sign, so its selects are swapped against y2's
-xsel3p y1b y1  p1d p1db e1pp e1pn vdd vss nyala_dacsel
-xsel3n y1  y1b p1d p1db e1np e1nn vdd vss nyala_dacsel
 xsel4p y2  y2b p1d p1db e2pp e2pn vdd vss nyala_dacsel
 xsel4n y2b y2  p1d p1db e2np e2nn vdd vss nyala_dacsel
 
