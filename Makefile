@@ -11,7 +11,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test sim check clean
+.PHONY: all netlists test sim check chunk_check alt_y1 clean
 
 all: netlists
 
@@ -43,6 +43,37 @@ sim: netlists
 check: netlists test
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== signoff run $$config"; signoff run $$config; done
+
+# Outside CI: 64 cycles of mash_dc's circuit at tt, unsplit and as two
+# chunks of benches/mash_chunks.py; prints the largest V1 sample difference
+chunk_check: netlists
+	$(PYTHON) benches/mash_chunks.py check --cycles 64
+
+# Outside CI: int2 against a forced y1 pattern at tt, as a plain ngspice
+# deck with its own tt header; prints which y1 pairing its step follows
+ALT_Y1 := build/alt_y1
+KIT    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+alt_y1: netlists
+	rm -rf $(ALT_Y1) && mkdir -p $(ALT_Y1)
+	cat $(NETLISTS) >$(ALT_Y1)/cells.spice
+	printf '%s\n' \
+	    '.lib $(KIT)/models/cornerMOSlv.lib mos_tt' \
+	    '.lib $(KIT)/models/cornerRES.lib res_typ' \
+	    '.lib $(KIT)/models/cornerCAP.lib cap_typ' \
+	    '.option seed=1 method=gear' \
+	    '.temp 27' \
+	    '.param vdd=1.2' >$(ALT_Y1)/header_tt.inc
+	printf '%s\n' 'set ng_nomodcheck' 'set norefvalue' 'set numdgt=10' \
+	    $(foreach model,mosvar psp103 psp103_nqs r3_cmc,'osdi $(KIT)/osdi/$(model).osdi') \
+	    >$(ALT_Y1)/.spiceinit
+	{ echo '* alt_y1 at tt, 1.2 V, 27 C'; echo '.include header_tt.inc'; \
+	  echo '.include cells.spice'; tail -n +2 benches/alt_y1.sp; } >$(ALT_Y1)/run.sp
+	cd $(ALT_Y1) && ROOT=$(CURDIR) ngspice -b run.sp >run.log 2>&1 \
+	    || { tail -n 20 run.log; echo "ngspice failed, see $(ALT_Y1)/run.log"; exit 1; }
+	@if grep -iE 'timestep too small|interrupted|error' $(ALT_Y1)/run.log; then \
+	    echo "ngspice stopped, see $(ALT_Y1)/run.log"; exit 1; fi
+	SIGNOFF_DIR=$(ALT_Y1) $(PYTHON) benches/alt_y1_post.py
 
 clean:
 	rm -rf build

@@ -18,8 +18,10 @@ vcmx0  vcmx0 0 0.30
 rcmx   vcmx0 vcmx 100
 ccmx   vcmx 0 100p
 
-* clock through 50 ohm with 1 ns edges, high (phase 1) first
-vclk0 clk0 0 pulse(0 {vdd} 0 1n 1n {tper/2-1n} {tper})
+* clock through 50 ohm with 1 ns edges, high (phase 1) first. The deck sets
+* tclk: 0 for a run from t = 0, and -(start mod tper) for a chunk of
+* benches/mash_chunks.py that starts later, which continues the same clock.
+vclk0 clk0 0 pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})
 rclk  clk0 clk 50
 
 xmash vinp vinn vrefp vrefn vcm vcmx clk y1 y2 vdd 0 nyala_mash
@@ -27,6 +29,8 @@ xmash vinp vinn vrefp vrefn vcm vcmx clk y1 y2 vdd 0 nyala_mash
 xcy1 y1 0 cparasitic c=10f
 xcy2 y2 0 cparasitic c=10f
 
+* start at t = 0; later chunks follow with an .ic of every node, which
+* overrides these
 .ic v(xmash.xint1.xota.cmfb)=0.35 v(xmash.xint2.xota.cmfb)=0.35
 + v(xmash.v1p)=0.55 v(xmash.v1n)=0.55 v(xmash.v2p)=0.55 v(xmash.v2n)=0.55
 + v(xmash.xint1.bp)=0.3 v(xmash.xint1.bn)=0.3 v(xmash.xint1.ap)=0.3 v(xmash.xint1.an)=0.3

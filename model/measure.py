@@ -294,10 +294,11 @@ def coherent_tone(n_samples, tone_bin, amplitude, phase=0.0):
 
 
 def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
-    """SNDR (dB) of a coherent tone inside bins 2..band_bins.
+    """SNDR (dB) of a coherent tone inside bins 1..band_bins.
 
-    Bins 0 and 1 are the DC main lobe and the signal takes tone_bin - 1 to
-    tone_bin + 1. Every other bin up to band_bins is noise and distortion.
+    The signal takes tone_bin - 1 to tone_bin + 1. Bins 0 and 1 are the DC
+    main lobe, so a tone in bin 1 shares its lower bin with DC. Every other
+    bin from 2 to band_bins is noise and distortion.
     """
     samples = _vector("samples", samples, minimum=8)
     size = samples.size
@@ -312,8 +313,8 @@ def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
     tone_bin, band_bins = int(tone_bin), int(band_bins)
     if band_bins >= size // 2:
         raise ValueError(f"band_bins {band_bins} must lie below N/2 = {size // 2}")
-    if not 2 <= tone_bin <= band_bins:
-        raise ValueError(f"tone bin {tone_bin} is not inside the band 2..{band_bins}")
+    if not 1 <= tone_bin <= band_bins:
+        raise ValueError(f"tone bin {tone_bin} is not inside the band 1..{band_bins}")
 
     power = np.abs(np.fft.rfft(samples * taper)) ** 2
     signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]

@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from mash_samples import cycle_samples
+from mash_samples import cycle_samples, y1_dac_mismatches
 
 VDD = 1.2
 PERIOD = 1e-6
@@ -22,13 +22,13 @@ def square(t, start, stop):
     return np.where((phase > start) & (phase < stop), VDD, 0.0)
 
 
-def record(v1_values, y1_bits, y2_bits):
+def record(v1_values, y1_bits, y2_bits, cycles=CYCLES):
     """Phase 1 in the first half, phase 2 in the second, like nyala_clkgen.
 
     v1 settles to v1_values[n] during phase 2 of cycle n. y1[n] appears
     3 ns after that phase 2 ends, y2[n] 3 ns after the next phase 1 ends.
     """
-    t = np.linspace(0.0, CYCLES * PERIOD + 0.2 * PERIOD, 200001)
+    t = np.linspace(0.0, cycles * PERIOD + 0.2 * PERIOD, 200001 * max(1, cycles // CYCLES))
     ph1 = square(t, 0.005, 0.495)
     ph2 = square(t, 0.505, 0.995)
     cycle = np.floor(t / PERIOD).astype(int)
@@ -83,3 +83,99 @@ def test_samples_reject_a_flat_phase():
     data["ph2"] = np.zeros_like(data["ph2"])
     with pytest.raises(ValueError):
         cycle_samples(data, VDD)
+
+
+# ----------------------------------------------------------------------------
+# y1 held for int1's DAC
+# ----------------------------------------------------------------------------
+
+def flip_y1_in_phase2(data, y1_bits, cycles):
+    """y1[n] turns over late in the phase 2 that follows its phase 1."""
+    t = data["scale"]
+    q1 = data["q1"].copy()
+    for n in cycles:
+        window = (t > (n + 1.8) * PERIOD) & (t < (n + 1.995) * PERIOD + 3e-9)
+        q1[window] = 0.0 if y1_bits[n] > 0 else VDD
+    data["q1"] = q1
+    return data
+
+
+def test_y1_dac_samples_equal_y1_when_the_latch_holds():
+    y1 = np.array([1, -1, 1, 1, -1, -1])
+    samples = cycle_samples(record(np.zeros(CYCLES), y1, np.ones(CYCLES)), VDD)
+    assert list(samples["y1_dac"]) == list(samples["y1"])
+    assert y1_dac_mismatches(samples["y1"], samples["y1_dac"]) == 0
+
+
+def test_y1_dac_mismatches_count_late_flips_both_ways():
+    y1 = np.array([1, -1, 1, 1, -1, -1])
+    # cycle 0 falls from +1, cycle 1 rises from -1, cycle 3 falls from +1
+    data = flip_y1_in_phase2(record(np.zeros(CYCLES), y1, np.ones(CYCLES)), y1, [0, 1, 3])
+    samples = cycle_samples(data, VDD)
+    assert list(samples["y1"]) == list(y1[:len(samples["y1"])])
+    assert list(samples["y1_dac"][:4]) == [-1, 1, 1, -1]
+    assert y1_dac_mismatches(samples["y1"], samples["y1_dac"]) == 3
+    # the count does not depend on which vector comes first
+    assert y1_dac_mismatches(samples["y1_dac"], samples["y1"]) == 3
+
+
+def test_y1_dac_mismatches_known_answer():
+    y1 = np.array([1, 1, -1, -1, 1, -1, 1])
+    late = np.array([1, -1, -1, 1, 1, 1, 1])
+    assert y1_dac_mismatches(y1, late) == 3
+    assert y1_dac_mismatches(late, y1) == 3
+    assert y1_dac_mismatches(y1, y1) == 0
+    with pytest.raises(ValueError):
+        y1_dac_mismatches(y1, late[:-1])
+    with pytest.raises(ValueError):
+        y1_dac_mismatches(y1, np.where(late > 0, 1, 0))
+
+
+# ----------------------------------------------------------------------------
+# mash_dc reports the mismatches and fails on them
+# ----------------------------------------------------------------------------
+
+def dc_run(monkeypatch, capsys, flips):
+    import mash_chunks
+    import mash_dc
+
+    cycles = 32
+    rng = np.random.default_rng(1)
+    y1 = np.where(rng.random(cycles) > 0.3, 1, -1)
+    y2 = np.where(rng.random(cycles) > 0.5, 1, -1)
+    v1 = 0.1 * rng.standard_normal(cycles)
+    data = record(v1, y1, y2, cycles)
+    data["isup"] = np.full_like(data["scale"], 1e-4)
+    data = flip_y1_in_phase2(data, y1, flips)
+
+    def simulate(title, total_periods, input_lines, *args, **kwargs):
+        assert total_periods == mash_dc.WARMUP + 6 + mash_dc.TAIL
+        return data, 2
+
+    monkeypatch.setattr(mash_chunks, "simulate", simulate)
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    status = mash_dc.main(["--cycles", "6"])
+    out = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.out.splitlines())
+    return status, figures, out.err
+
+
+def test_mash_dc_prints_its_figures(monkeypatch, capsys):
+    status, figures, _ = dc_run(monkeypatch, capsys, [])
+    assert status == 0
+    assert set(figures) == {"e1_leak", "stage1_mean_v", "stage1_mean_error_pct", "v1_peak_v",
+                            "v2_peak_v", "y1_dac_mismatches", "chunk_reruns"}
+    assert figures["y1_dac_mismatches"] == "0"
+    assert figures["chunk_reruns"] == "2"
+    mean = float(figures["stage1_mean_v"])
+    assert float(figures["stage1_mean_error_pct"]) == pytest.approx(
+        100 * (mean - 0.2113) / 0.2113, abs=0.05)
+
+
+def test_mash_dc_fails_after_printing_when_a_dac_used_another_bit(monkeypatch, capsys):
+    # cycles 21 and 23 lie in the record (20 warm-up cycles), cycle 3 does not
+    status, figures, err = dc_run(monkeypatch, capsys, [3, 21, 23])
+    assert status != 0
+    assert figures["y1_dac_mismatches"] == "2"
+    assert "e1_leak" in figures
+    assert "DAC" in err

@@ -285,12 +285,30 @@ def test_sndr_ideal_mash():
     assert sndr_db(output, 2, 8) >= 83
 
 
+def test_sndr_ideal_mash_short_record():
+    size, warm_up = 1024, 128
+    n = np.arange(size + warm_up)
+    stream = mash_model(0.25 * np.sin(2 * np.pi * n / size))
+    output = combine(stream["y1"], stream["y2"])[warm_up - 1:warm_up - 1 + size]
+    assert sndr_db(output, 1, 4) >= 83
+
+
+def test_sndr_tone_in_first_bin():
+    rng = np.random.default_rng(7)
+    size, amplitude, sigma, band = 1024, 0.5, 1e-3, 256
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * (band - 2) / (size / 2)))
+    record = coherent_tone(size, 1, amplitude) + sigma * rng.standard_normal(size)
+    assert sndr_db(record, 1, band) == pytest.approx(expected, abs=0.5)
+    assert sndr_db(2 * record, 1, band) == pytest.approx(expected, abs=0.5)
+    assert sndr_db(record + coherent_tone(size, 3, 0.01), 1, band) < expected - 6
+
+
 def test_sndr_rejects_bad_input():
     tone = coherent_tone(SIZE, 2, 1.0)
     with pytest.raises(ValueError, match="inside the band"):
         sndr_db(tone, 9, 8)
     with pytest.raises(ValueError, match="inside the band"):
-        sndr_db(tone, 1, 8)
+        sndr_db(tone, 0, 8)
     with pytest.raises(ValueError, match="N/2"):
         sndr_db(tone, 2, SIZE // 2)
     tone[100] = np.nan

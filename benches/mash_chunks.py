@@ -1,0 +1,649 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# mash_chunks.py  whole-modulator transients simulated in chunks
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.spice_data import SpiceDataError  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+# ngspice 45 stops the whole-modulator transient near a clock edge after 1
+# to 160 cycles, because PSP103 through OSDI returns NaN in a Newton
+# iteration and every retry restarts from it. A run restarted through .ic
+# from an earlier cycle's node voltages runs through the same point, so the
+# record is simulated in chunks, each started from the previous chunk's
+# final node voltages without uic.
+CHUNK_CYCLES = 32
+# boundaries a quarter period after a clk rising edge: middle of phase 1
+BOUNDARY_PHASE = 0.25
+# a last chunk shorter than this many periods joins the one before it
+SHORTEST_CHUNK = 2.0
+
+# Maximum steps of a chunk, tried in turn: the first run and up to three
+# reruns from the chunk's own start. Gear with 40 ns gave the same V1
+# samples as 10 ns within 0.2 uV and is not slower; trap differs by 100 to
+# 400 uV and is not used.
+MAX_STEPS = ("40n", "20n", "13n", "7n")
+MAX_RERUNS = len(MAX_STEPS) - 1
+PRINT_STEP = "10n"
+
+# trtol 50 kept V1 within 3 uV of reltol 1e-4 and trtol 7 over 12 cycles.
+# chgtol 3e-15 makes the comparators regenerate in fine enough steps: with
+# the default 1e-14 the latch bench decided 10 mV inputs the wrong way.
+OPTIONS = "reltol=2e-4 trtol=50 chgtol=3e-15 rshunt=1e12 num_threads=1"
+
+NETLISTS = (
+    ROOT / "netlist" / "nyala_int1_core.sp",
+    ROOT / "netlist" / "nyala_int2.sp",
+    ROOT / "netlist" / "nyala_mash.sp",
+)
+SOURCES = ROOT / "benches" / "mash_sources.inc"
+
+# columns of the record: name -> (positive vector, negative vector or None, sign)
+MEASURED = {
+    "vod1": ("v(xmash.v1p)", "v(xmash.v1n)", 1.0),
+    "vod2": ("v(xmash.v2p)", "v(xmash.v2n)", 1.0),
+    "ph1":  ("v(xmash.p1)", None, 1.0),
+    "ph2":  ("v(xmash.p2)", None, 1.0),
+    "q1":   ("v(y1)", None, 1.0),
+    "q2":   ("v(y2)", None, 1.0),
+    "isup": ("i(vsup)", None, -1.0),
+}
+
+FATAL = ("timestep too small", "singular matrix", "aborted", "simulation interrupted",
+         "no such vector", "fatal", "error")
+
+
+class ChunkError(Exception):
+    """A chunk that failed with every maximum step, or a broken set-up."""
+
+
+# ----------------------------------------------------------------------------
+# Numbers
+# ----------------------------------------------------------------------------
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+           "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number such as 976.5625n or 1.5meg."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*\s*",
+                         text.lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * _SUFFIX.get(match.group(2), 1.0)
+
+
+def source_period(path=SOURCES):
+    """The clock period tper that mash_sources.inc defines."""
+    match = re.search(r"^\s*\.param\s+.*\btper\s*=\s*([^\s{}]+)", Path(path).read_text(),
+                      re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ChunkError(f"{path}: no .param tper")
+    return spice_number(match.group(1))
+
+
+def number(value):
+    """A float written so that ngspice reads back the same double."""
+    return repr(float(value))
+
+
+# ----------------------------------------------------------------------------
+# Chunk plan and source timing
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Chunk:
+    index: int
+    start: float    # clock periods from t = 0
+    stop: float
+
+    def label(self, count):
+        return (f"chunk {self.index + 1} of {count} "
+                f"(periods {self.start:g} to {self.stop:g})")
+
+
+def plan_chunks(total_periods, chunk_cycles=CHUNK_CYCLES, phase=BOUNDARY_PHASE):
+    """Chunks covering 0..total_periods, cut at k*chunk_cycles + phase periods.
+
+    chunk_cycles None gives one unsplit chunk.
+    """
+    if not total_periods > 0:
+        raise ValueError("total_periods must be positive")
+    cuts = [0.0]
+    if chunk_cycles:
+        k = 1
+        while k * chunk_cycles + phase < total_periods:
+            cuts.append(k * chunk_cycles + phase)
+            k += 1
+        if len(cuts) > 1 and total_periods - cuts[-1] < SHORTEST_CHUNK:
+            cuts.pop()
+    cuts.append(float(total_periods))
+    return [Chunk(index, start, stop)
+            for index, (start, stop) in enumerate(zip(cuts[:-1], cuts[1:]))]
+
+
+def clock_delay(start_periods, tper):
+    """Delay of the clock pulse in a chunk starting at start_periods.
+
+    The unsplit clock is pulse(0 vdd 0 ...) with period tper, so a chunk
+    whose local time 0 is the global start_periods*tper needs the delay
+    -(start_periods mod 1)*tper. ngspice folds a negative delay into the
+    period, so the pulse is periodic from local time 0 on.
+    """
+    fraction = start_periods - math.floor(start_periods)
+    return -fraction * tper if fraction else 0.0
+
+
+def pulse_value(t, v1, v2, td, tr, tf, pw, per):
+    """ngspice's PULSE source at time t (for tests and checks)."""
+    t = np.asarray(t, dtype=float) - td
+    t = np.where(t > per, t - per * np.floor(t / per), t)
+    rising = v1 + (v2 - v1) * t / tr
+    falling = v2 + (v1 - v2) * (t - tr - pw) / tf
+    return np.select([t <= 0, t < tr, t <= tr + pw, t < tr + pw + tf],
+                     [v1, rising, v2, falling], v1)
+
+
+def clock_value(t, vdd, tper, td=0.0):
+    """The bench clock of mash_sources.inc."""
+    return pulse_value(t, 0.0, vdd, td, 1e-9, 1e-9, tper / 2 - 1e-9, tper)
+
+
+def sine_value(t, vo, va, freq, td=0.0, phase_deg=0.0):
+    """ngspice's SIN source without damping."""
+    t = np.asarray(t, dtype=float) - td
+    phase = np.radians(phase_deg)
+    return np.where(t <= 0, vo + va * np.sin(phase),
+                    vo + va * np.sin(2 * np.pi * freq * t + phase))
+
+
+# ----------------------------------------------------------------------------
+# ngspice raw files
+# ----------------------------------------------------------------------------
+
+@dataclass
+class RawData:
+    names: list          # lower-case variable names, the scale first
+    kinds: list          # voltage, current, time ...
+    table: np.ndarray    # points x variables
+
+    def column(self, name):
+        try:
+            return self.table[:, self.names.index(name.lower())]
+        except ValueError:
+            raise SpiceDataError(f"raw file has no vector {name}") from None
+
+    def voltages(self, row=-1):
+        """Node name -> voltage of one row, for every voltage vector."""
+        result = {}
+        for index, (name, kind) in enumerate(zip(self.names, self.kinds)):
+            if kind != "voltage":
+                continue
+            match = re.fullmatch(r"v\((.+)\)", name)
+            result[match.group(1) if match else name] = float(self.table[row, index])
+        return result
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file of one real plot (tran, dc, op)."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceDataError(f"{path}: raw file not found")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        if b"Values:" in blob[:1 << 20]:
+            raise SpiceDataError(f"{path}: ASCII raw file; set filetype=binary")
+        raise SpiceDataError(f"{path}: no 'Binary:' line, not an ngspice raw file")
+    try:
+        header = blob[:marker].decode("ascii")
+    except UnicodeDecodeError:
+        raise SpiceDataError(f"{path}: header is not text") from None
+
+    fields = {}
+    lines = header.splitlines()
+    for number_, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key.strip().lower() == "variables":
+            variable_lines = lines[number_ + 1:]
+            break
+        fields[key.strip().lower()] = value.strip()
+    else:
+        raise SpiceDataError(f"{path}: header has no 'Variables:' list")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SpiceDataError(f"{path}: header lacks a valid variable or point count") from None
+    flags = fields.get("flags", "").lower().split()
+    if "complex" in flags or "real" not in flags:
+        raise SpiceDataError(f"{path}: flags '{fields.get('flags')}', only real plots are read")
+    if count < 1 or points < 1:
+        raise SpiceDataError(f"{path}: {count} variables and {points} points")
+
+    names, kinds = [], []
+    for expected, line in enumerate(line for line in variable_lines if line.strip()):
+        parts = line.split()
+        if len(parts) < 3 or parts[0] != str(expected):
+            raise SpiceDataError(f"{path}: bad variable line '{line.strip()}'")
+        names.append(parts[1].lower())
+        kinds.append(parts[2].lower())
+    if len(names) != count:
+        raise SpiceDataError(f"{path}: {len(names)} variables listed, header says {count}")
+
+    data = blob[marker + len(b"Binary:\n"):]
+    expected = count * points * 8
+    if len(data) != expected:
+        raise SpiceDataError(
+            f"{path}: {len(data)} data bytes, expected {expected} for {points} points "
+            f"of {count} variables (truncated or garbled)")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count).copy()
+    if not np.all(np.isfinite(table)):
+        raise SpiceDataError(f"{path}: NaN or inf in the data")
+    if points > 1 and np.any(np.diff(table[:, 0]) < 0):
+        raise SpiceDataError(f"{path}: scale {names[0]} decreases (garbled)")
+    return RawData(names, kinds, table)
+
+
+# ----------------------------------------------------------------------------
+# Restart through .ic
+# ----------------------------------------------------------------------------
+
+_GROUND = {"0", "gnd", "gnd!"}
+
+
+def _statements(text):
+    """Top-level netlist statements, continuation lines joined, subcircuits left out."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if joined:
+                joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    statements, depth = [], 0
+    for statement in joined:
+        word = statement.split()[0].lower()
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth = max(depth - 1, 0)
+        elif depth == 0:
+            statements.append(statement)
+    return statements
+
+
+def source_fixed_nodes(*texts):
+    """Nodes whose voltage an ideal source sets, in top-level netlist text.
+
+    V and E sources and B sources with v= tie their two nodes together.
+    Every node of a group so tied to ground is fixed. Of a group that floats
+    (sources between free nodes only), all nodes but the first one seen are
+    taken as fixed, so that the .ic lines never pin both ends of a source.
+    """
+    parent = {}
+
+    def root(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    order = []
+    for text in texts:
+        for statement in _statements(text):
+            tokens = statement.replace("(", " ").replace(")", " ").split()
+            if len(tokens) < 3 or tokens[0][0].lower() not in "veb":
+                continue
+            if tokens[0][0].lower() == "b" and not re.search(r"\bv\s*=", statement, re.I):
+                continue
+            plus, minus = ("0" if node in _GROUND else node
+                           for node in (tokens[1].lower(), tokens[2].lower()))
+            order += [node for node in (plus, minus) if node not in parent]
+            parent[root(plus)] = root(minus)
+
+    grounded = root("0")
+    fixed, kept = set(), set()
+    for node in order:
+        group = root(node)
+        if group == grounded:
+            fixed.add(node)
+        elif group in kept:
+            fixed.add(node)
+        else:
+            kept.add(group)
+    return fixed - _GROUND
+
+
+def ic_lines(voltages, fixed, per_line=4):
+    """.ic lines for every node in voltages, except '#' names and fixed nodes."""
+    fixed = {node.lower() for node in fixed} | _GROUND
+    entries = [f"v({node})={value:.12g}" for node, value in voltages.items()
+               if "#" not in node and node.lower() not in fixed]
+    if not entries:
+        return []
+    lines = []
+    for first in range(0, len(entries), per_line):
+        prefix = ".ic" if first == 0 else "+"
+        lines.append(prefix + " " + " ".join(entries[first:first + per_line]))
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def header_has_gear(header_path):
+    text = Path(header_path).read_text(errors="replace")
+    return re.search(r"^\s*\.options?\b.*\bmethod\s*=\s*gear\b", text,
+                     re.IGNORECASE | re.MULTILINE) is not None
+
+
+def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
+               ic=(), gear_in_header=True, raw_name="chunk.raw"):
+    """The ngspice deck of one chunk."""
+    stop = (chunk.stop - chunk.start) * tper
+    options = OPTIONS if gear_in_header else OPTIONS + " method=gear"
+    lines = [
+        f"* {title}: periods {chunk.start:g} to {chunk.stop:g}, maximum step {max_step}",
+        f".include {header}",
+        f".include {netlist}",
+        "* clock delay that continues the unsplit clock at this chunk's start",
+        f".param tclk={number(clock_delay(chunk.start, tper))}",
+        *[f".include {path}" for path in NETLISTS],
+        f".include {SOURCES}",
+        f".options {options}",
+        "",
+        "* input",
+        *input_lines(chunk.start),
+    ]
+    if ic:
+        lines += ["", "* final node voltages of the previous chunk", *ic]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set noinit",
+        "set filetype=binary",
+        f"tran {PRINT_STEP} {number(stop)} 0 {max_step}",
+        f"write {raw_name}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def run_ngspice(deck_path):
+    """Run one deck; return None when it ran, else the reason it failed."""
+    log_path = deck_path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    for line in log_path.read_text(errors="replace").splitlines():
+        lower = line.lower()
+        if any(word in lower for word in FATAL):
+            # "time = 4.9e-07" would read as a figure in the bench's output
+            return re.sub(r"\s*=\s*", "=", " ".join(line.split()))
+    if result.returncode != 0:
+        return f"ngspice exit status {result.returncode}"
+    return None
+
+
+def chunk_record(raw, chunk, tper):
+    """Measured columns of one chunk on the global time axis."""
+    local = raw.column("time")
+    columns = {"scale": local + chunk.start * tper}
+    for name, (plus, minus, sign) in MEASURED.items():
+        values = raw.column(plus).copy()
+        if minus is not None:
+            values = values - raw.column(minus)
+        columns[name] = sign * values
+    return columns
+
+
+def join_records(parts):
+    """Chunk records joined on the global time axis.
+
+    A chunk's first point lies at the previous chunk's last instant, so it
+    is dropped and the boundary appears once, from the earlier chunk.
+    """
+    if not parts:
+        raise ChunkError("no chunk records to join")
+    joined = [parts[0]]
+    for before, part in zip(parts, parts[1:]):
+        gap = part["scale"][0] - before["scale"][-1]
+        if abs(gap) > 1e-6 * (before["scale"][-1] - before["scale"][0]):
+            raise ChunkError(f"chunk starts at {part['scale'][0]:.9g} s, the one before "
+                             f"ends at {before['scale'][-1]:.9g} s")
+        joined.append({name: values[1:] for name, values in part.items()})
+    data = {name: np.concatenate([part[name] for part in joined]) for name in parts[0]}
+    if np.any(np.diff(data["scale"]) <= 0):
+        raise ChunkError("time of the joined record does not increase")
+    return data
+
+
+def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
+              gear, log=sys.stderr):
+    """Run one chunk, with reruns; return (record, .ic lines of its end, reruns).
+
+    The log of a failed attempt is kept as chunkNNN_failed_STEP.log.
+    """
+    stop = (chunk.stop - chunk.start) * tper
+    reason = None
+    for attempt, max_step in enumerate(MAX_STEPS[:MAX_RERUNS + 1]):
+        stem = f"chunk{chunk.index:03d}"
+        deck_path = directory / f"{stem}.sp"
+        raw_path = directory / f"{stem}.raw"
+        raw_path.unlink(missing_ok=True)
+        deck = chunk_deck(title, chunk, tper, input_lines, env["header"], env["netlist"],
+                          max_step, ic, gear, raw_path.name)
+        deck_path.write_text(deck)
+        began = time.monotonic()
+        reason = run_ngspice(deck_path)
+        raw = None
+        if reason is None:
+            try:
+                raw = read_raw(raw_path)
+                end = raw.column("time")[-1]
+                if end < stop * (1 - 1e-9):
+                    reason = f"output ends at {end:.6g} s of {stop:.6g} s"
+            except SpiceDataError as error:
+                reason = str(error)
+        raw_path.unlink(missing_ok=True)
+        seconds = time.monotonic() - began
+        if reason is None:
+            print(f"{title}: {chunk.label(count)} ran with {max_step} in {seconds:.0f} s",
+                  file=log, flush=True)
+            voltages = raw.voltages()
+            fixed = source_fixed_nodes(deck, fixed_text)
+            return chunk_record(raw, chunk, tper), ic_lines(voltages, fixed), attempt
+        # signoff voids a run whose output quotes an ngspice error, so the
+        # reason goes to chunks.log and the output only says what happens
+        failed_log = deck_path.with_suffix(".log")
+        if failed_log.is_file():
+            failed_log.rename(directory / f"{stem}_failed_{max_step}.log")
+        with open(directory / "chunks.log", "a") as notes:
+            notes.write(f"{title}: {chunk.label(count)}, maximum step {max_step}, "
+                        f"{seconds:.0f} s: {reason}\n")
+        print(f"{title}: {chunk.label(count)} did not complete with maximum step "
+              f"{max_step} after {seconds:.0f} s; reason in chunks.log", file=log, flush=True)
+    raise ChunkError(f"{title}: {chunk.label(count)} failed with every maximum step; "
+                     f"the last, {max_step}, stopped with: {reason}")
+
+
+def environment():
+    """Header, netlist and run folder that signoff gives a command bench."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+               if not os.environ.get(name)]
+    if missing:
+        raise ChunkError(f"{', '.join(missing)} not set")
+    return {"header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"])}
+
+
+def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYCLES,
+             log=sys.stderr):
+    """Simulate 0..total_periods clock periods in chunks.
+
+    input_lines(start_periods) gives the deck lines of the input for a chunk
+    that starts at that global time. Returns the record (dict of global
+    time "scale" and the MEASURED columns) and the number of reruns.
+    """
+    env = env or environment()
+    directory = Path(env["dir"])
+    directory.mkdir(parents=True, exist_ok=True)
+    tper = source_period()
+    gear = header_has_gear(env["header"])
+    if not gear:
+        print(f"note: {env['header']} sets no method=gear; the chunk decks set it",
+              file=log)
+    fixed_text = SOURCES.read_text()
+    chunks = plan_chunks(total_periods, chunk_cycles)
+
+    parts, ic, reruns = [], (), 0
+    for chunk in chunks:
+        record, ic, attempts = run_chunk(title, chunk, len(chunks), tper, input_lines, env,
+                                         directory, ic, fixed_text, gear, log)
+        reruns += attempts
+        parts.append(record)
+    data = join_records(parts)
+    np.savez_compressed(directory / f"{title}_record.npz", **data)
+    return data, reruns
+
+
+# ----------------------------------------------------------------------------
+# Unsplit against chunked (make chunk_check)
+# ----------------------------------------------------------------------------
+
+def standalone_environment(directory):
+    """Header, cell netlist and .spiceinit at tt for runs outside signoff."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise ChunkError("PDK_ROOT is not set")
+    kit = Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    directory.mkdir(parents=True, exist_ok=True)
+    header = directory / "header_tt.inc"
+    header.write_text("\n".join([
+        f".lib {kit}/models/cornerMOSlv.lib mos_tt",
+        f".lib {kit}/models/cornerRES.lib res_typ",
+        f".lib {kit}/models/cornerCAP.lib cap_typ",
+        ".option seed=1 method=gear",
+        ".temp 27",
+        ".param vdd=1.2",
+        ""]))
+    cells = ["nyala_ota", "nyala_bias", "nyala_latch", "nyala_clkgen", "nyala_dacsel",
+             "nyala_tgate"]
+    netlist = directory / "cells.spice"
+    texts = []
+    for cell in cells:
+        path = ROOT / "build" / f"{cell}.spice"
+        if not path.is_file():
+            raise ChunkError(f"{path} missing; run make netlists")
+        texts.append(path.read_text())
+    netlist.write_text("\n".join(texts))
+    init = ["set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    init += [f"osdi {kit}/osdi/{name}.osdi"
+             for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    for folder in ("unsplit", "chunked"):
+        (directory / folder).mkdir(exist_ok=True)
+        (directory / folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    return {"header": str(header), "netlist": str(netlist)}
+
+
+def chunk_check(cycles, directory):
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import mash_dc
+    from mash_samples import cycle_samples
+
+    base = standalone_environment(directory)
+    total = cycles + mash_dc.TAIL
+    runs = {"unsplit": None, "chunked": cycles // 2}
+
+    def one(name):
+        env = dict(base, dir=directory / name)
+        with open(directory / f"{name}.log", "w") as log:
+            try:
+                return simulate(f"check_{name}", total, mash_dc.input_lines, env,
+                                chunk_cycles=runs[name], log=log)
+            except ChunkError as error:
+                return error
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(runs, pool.map(one, runs)))
+    for name, result in results.items():
+        print(f"{name} run: " + (directory / f"{name}.log").read_text().strip()
+              .replace("\n", f"\n{name} run: "))
+    if isinstance(results["unsplit"], ChunkError):
+        print(f"chunk_check: the unsplit run of {total} periods failed, so there is "
+              f"nothing to compare against: {results['unsplit']}")
+        return 1
+    if isinstance(results["chunked"], ChunkError):
+        print(f"chunk_check: the chunked run failed: {results['chunked']}")
+        return 1
+
+    vdd = 1.2
+    whole = cycle_samples(results["unsplit"][0], vdd)
+    split = cycle_samples(results["chunked"][0], vdd)
+    count = min(len(whole["v1"]), len(split["v1"]))
+    difference = np.abs(whole["v1"][:count] - split["v1"][:count])
+    worst = int(np.argmax(difference))
+    bits = int(np.sum(whole["y1"][:count] != split["y1"][:count])
+               + np.sum(whole["y2"][:count] != split["y2"][:count]))
+    print(f"chunk_check: {count} V1 samples, chunk boundary at period "
+          f"{plan_chunks(total, runs['chunked'])[1].start:g}")
+    print(f"v1_max_difference_uv = {1e6 * difference.max():.3f}")
+    print(f"chunk_check: largest at cycle {worst}; differing bits y1, y2: {bits}")
+    if difference.max() > 10e-6 or bits:
+        print("chunk_check: FAILED, the requirement is within 10 uV and equal bits")
+        return 1
+    print("chunk_check: within 10 uV")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="modulator transients in chunks")
+    sub = parser.add_subparsers(dest="command", required=True)
+    check = sub.add_parser("check", help="unsplit against two chunks, mash_dc at tt")
+    check.add_argument("--cycles", type=int, default=2 * CHUNK_CYCLES)
+    check.add_argument("--dir", type=Path, default=ROOT / "build" / "chunk_check")
+    args = parser.parse_args(argv)
+    try:
+        return chunk_check(args.cycles, args.dir)
+    except ChunkError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

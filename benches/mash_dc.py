@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# mash_dc.py  whole modulator at a held input: E1 cancellation
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import mash_chunks  # noqa: E402
+from mash_samples import cycle_samples, y1_dac_mismatches  # noqa: E402
+from model.measure import e1_leak  # noqa: E402
+
+WARMUP = 20
+RECORD = 400
+# periods after the record that cycle_samples needs for the last cycle's bits
+TAIL = 2
+# no simple fraction of Vref, so stage 1 has no short pattern
+INPUT_V = 0.2113
+
+
+def input_lines(start_periods):
+    """The held input; it does not depend on the chunk's start."""
+    return [
+        f"vid vid 0 {INPUT_V}",
+        "einp vinp0 vcm0 vid 0 0.5",
+        "einn vinn0 vcm0 vid 0 -0.5",
+        "rinp vinp0 vinp 1k",
+        "rinn vinn0 vinn 1k",
+    ]
+
+
+def figures(samples, record):
+    """Figures of a record; raises ValueError."""
+    if len(samples["v1"]) < WARMUP + record:
+        raise ValueError(f"{len(samples['v1'])} cycles in the record, need {WARMUP + record}")
+    window = slice(WARMUP, WARMUP + record)
+    leak = e1_leak(samples["v1"][window], samples["y1"][window], samples["y2"][window],
+                   u=INPUT_V)
+    mean_output = 0.5 * samples["y1"][window].mean()
+    return {
+        "e1_leak": f"{leak:.4f}",
+        "stage1_mean_v": f"{mean_output:.4f}",
+        "stage1_mean_error_pct": f"{100 * (mean_output - INPUT_V) / INPUT_V:.3f}",
+        "v1_peak_v": f"{abs(samples['v1'][window]).max():.4f}",
+        "v2_peak_v": f"{abs(samples['v2'][window]).max():.4f}",
+        "y1_dac_mismatches": str(y1_dac_mismatches(samples["y1"][window],
+                                                   samples["y1_dac"][window])),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="mash_dc command bench")
+    parser.add_argument("--cycles", type=int, default=RECORD,
+                        help="record cycles (development only)")
+    args = parser.parse_args(argv)
+    if args.cycles < 4:
+        parser.error("--cycles must be at least 4")
+
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise mash_chunks.ChunkError("SIGNOFF_VDD is not set")
+        data, reruns = mash_chunks.simulate("mash_dc", WARMUP + args.cycles + TAIL,
+                                            input_lines)
+    except mash_chunks.ChunkError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    try:
+        values = figures(cycle_samples(data, vdd), args.cycles)
+    except ValueError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    values["chunk_reruns"] = str(reruns)
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    mismatches = int(values["y1_dac_mismatches"])
+    if mismatches:
+        print(f"error: y1 changed between the end of phase 1 and the end of the following "
+              f"phase 2 in {mismatches} record cycles, so int1's DAC used another bit "
+              "than the recorded one", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# mash_sine.py  whole modulator with a -6 dBFS tone: SNDR and supply power
+# ----------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import mash_chunks  # noqa: E402
+from mash_samples import cycle_samples  # noqa: E402
+from model.measure import combine, sndr_db, supply_power_mw  # noqa: E402
+
+WARMUP = 32
+# One tone period. Two would put the tone in bin 2 with noise read in bins 4
+# to 8, but 2080 cycles cost about 90 minutes of one thread, beyond the
+# bench's hour. With the tone in bin 1 the noise is read in bins 3 and 4,
+# which hold 95% of the in-band noise under second-order shaping.
+RECORD = 1024
+# combine() drops the first cycle, and cycle_samples needs two more periods
+# after the last cycle's V1
+TAIL = 3
+TONE_PERIODS = 1024        # clock periods per tone period: fs/1024
+AMPLITUDE = 0.25           # differential peak, -6 dBFS of 0.5 V
+TONE_BIN = 1
+BAND_BINS = 4
+
+
+def tone_source(start_periods):
+    """The vid source of a chunk starting at start_periods.
+
+    Globally vid is 0 before WARMUP periods and AMPLITUDE*sin(2 pi f (t -
+    WARMUP*tper)) after. A chunk that starts before the tone keeps the
+    delay, a later one starts at once with the tone's phase at its start.
+    """
+    delay = max(WARMUP - start_periods, 0.0)
+    cycles = max(start_periods - WARMUP, 0.0) / TONE_PERIODS
+    phase_deg = 360.0 * (cycles - int(cycles))
+    return (f"vid vid 0 sin(0 {AMPLITUDE} {{1/({TONE_PERIODS}*tper)}} "
+            f"{{{mash_chunks.number(delay)}*tper}} 0 {mash_chunks.number(phase_deg)})")
+
+
+def input_lines(start_periods):
+    return [
+        tone_source(start_periods),
+        "einp vinp0 vcm0 vid 0 0.5",
+        "einn vinn0 vcm0 vid 0 -0.5",
+        "rinp vinp0 vinp 1k",
+        "rinn vinn0 vinn 1k",
+    ]
+
+
+def figures(data, samples, vdd, record):
+    """Figures of a record; raises ValueError."""
+    y = combine(samples["y1"], samples["y2"])
+    if len(y) < WARMUP + record:
+        raise ValueError(f"{len(y)} output samples, need {WARMUP + record}")
+    t_end = samples["t_end"]
+    values = {}
+    if record >= RECORD:
+        values["sndr_db"] = f"{sndr_db(y[WARMUP:WARMUP + RECORD], TONE_BIN, BAND_BINS):.2f}"
+    else:
+        print(f"note: {record} record cycles hold no whole tone period, sndr_db left out",
+              file=sys.stderr)
+    power = supply_power_mw(data["scale"], data["isup"], vdd,
+                            t_end[WARMUP], t_end[WARMUP + record])
+    values["power_mw"] = f"{power:.4f}"
+    values["v1_peak_v"] = f"{abs(samples['v1']).max():.4f}"
+    values["v2_peak_v"] = f"{abs(samples['v2']).max():.4f}"
+    return values
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="mash_sine command bench")
+    parser.add_argument("--cycles", type=int, default=RECORD,
+                        help="record cycles (development only)")
+    args = parser.parse_args(argv)
+    if args.cycles < 4:
+        parser.error("--cycles must be at least 4")
+
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise mash_chunks.ChunkError("SIGNOFF_VDD is not set")
+        data, reruns = mash_chunks.simulate("mash_sine", WARMUP + args.cycles + TAIL,
+                                            input_lines)
+        values = figures(data, cycle_samples(data, vdd), vdd, args.cycles)
+    except (mash_chunks.ChunkError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    values["chunk_reruns"] = str(reruns)
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
