@@ -32,18 +32,25 @@ from model.spice_data import SpiceDataError  # noqa: E402
 # from an earlier cycle's node voltages runs through the same point, so the
 # record is simulated in chunks, each started from the previous chunk's
 # final node voltages without uic.
-CHUNK_CYCLES = 32
+CHUNK_CYCLES = 16
 # boundaries a quarter period after a clk rising edge: middle of phase 1
 BOUNDARY_PHASE = 0.25
 # a last chunk shorter than this many periods joins the one before it
 SHORTEST_CHUNK = 2.0
 
-# Maximum steps of a chunk, tried in turn: the first run and up to three
-# reruns from the chunk's own start. Gear with 40 ns gave the same V1
-# samples as 10 ns within 0.2 uV and is not slower; trap differs by 100 to
-# 400 uV and is not used.
+# A chunk that stops is run again from its own start with the second
+# maximum step. If that stops too, it is split at the last boundary at least
+# half a period before the earliest stop, because a run restarted a cycle
+# earlier passes a point where the unbroken run stopped, whatever its step.
+# A piece that stops within its first period tries the remaining steps.
+# Gear with 40 ns gave the same V1 samples as 10 ns within 0.2 uV.
 MAX_STEPS = ("40n", "20n", "13n", "7n")
-MAX_RERUNS = len(MAX_STEPS) - 1
+# last resort for a piece that stops with every step: tighter tolerances
+# move the Newton iterations off the point where they ran away
+LAST_STEP = "10n"
+LAST_OPTIONS = "reltol=1e-4 trtol=10 chgtol=1e-15 rshunt=1e12 num_threads=1"
+STEPS_BEFORE_SPLIT = 2
+MAX_SPLITS = 24
 PRINT_STEP = "10n"
 
 # trtol 50 kept V1 within 3 uV of reltol 1e-4 and trtol 7 over 12 cycles.
@@ -365,10 +372,10 @@ def header_has_gear(header_path):
 
 
 def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
-               ic=(), gear_in_header=True, raw_name="chunk.raw"):
+               ic=(), gear_in_header=True, raw_name="chunk.raw", options=OPTIONS):
     """The ngspice deck of one chunk."""
     stop = (chunk.stop - chunk.start) * tper
-    options = OPTIONS if gear_in_header else OPTIONS + " method=gear"
+    options = options if gear_in_header else options + " method=gear"
     lines = [
         f"* {title}: periods {chunk.start:g} to {chunk.stop:g}, maximum step {max_step}",
         f".include {header}",
@@ -452,21 +459,47 @@ def join_records(parts):
     return data
 
 
-def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-              gear, log=sys.stderr):
-    """Run one chunk, with reruns; return (record, .ic lines of its end, reruns).
+class ChunkStopped(ChunkError):
+    """Every attempt of a chunk stopped; stopped_at is the earliest local time."""
 
-    The log of a failed attempt is kept as chunkNNN_failed_STEP.log.
+    def __init__(self, message, stopped_at):
+        super().__init__(message)
+        self.stopped_at = stopped_at
+
+
+def stop_time(reason):
+    """Local time (s) at which ngspice stopped, from its message, or None."""
+    match = re.search(r"\btime\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)", reason or "", re.I)
+    return float(match.group(1)) if match else None
+
+
+def split_point(start, stop, stopped_periods):
+    """Boundary to split a piece at, before a stop stopped_periods into it, or None."""
+    if stopped_periods is None:
+        return None
+    whole = math.floor(stopped_periods - 0.5)
+    if whole < 1 or start + whole >= stop:
+        return None
+    return start + whole
+
+
+def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
+              gear, steps=MAX_STEPS, log=sys.stderr, options=OPTIONS):
+    """Run one chunk with each of steps in turn until one completes.
+
+    Returns (record, .ic lines of its end, attempts that stopped). Raises
+    ChunkStopped when every step stops. The log of a stopped attempt is
+    kept as chunkNNN_fromSTART_failed_STEP.log.
     """
     stop = (chunk.stop - chunk.start) * tper
-    reason = None
-    for attempt, max_step in enumerate(MAX_STEPS[:MAX_RERUNS + 1]):
+    reason, earliest = None, None
+    for attempt, max_step in enumerate(steps):
         stem = f"chunk{chunk.index:03d}"
         deck_path = directory / f"{stem}.sp"
         raw_path = directory / f"{stem}.raw"
         raw_path.unlink(missing_ok=True)
         deck = chunk_deck(title, chunk, tper, input_lines, env["header"], env["netlist"],
-                          max_step, ic, gear, raw_path.name)
+                          max_step, ic, gear, raw_path.name, options)
         deck_path.write_text(deck)
         began = time.monotonic()
         reason = run_ngspice(deck_path)
@@ -476,7 +509,7 @@ def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_
                 raw = read_raw(raw_path)
                 end = raw.column("time")[-1]
                 if end < stop * (1 - 1e-9):
-                    reason = f"output ends at {end:.6g} s of {stop:.6g} s"
+                    reason = f"output ends at time = {end:.6g} s of {stop:.6g} s"
             except SpiceDataError as error:
                 reason = str(error)
         raw_path.unlink(missing_ok=True)
@@ -487,18 +520,21 @@ def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_
             voltages = raw.voltages()
             fixed = source_fixed_nodes(deck, fixed_text)
             return chunk_record(raw, chunk, tper), ic_lines(voltages, fixed), attempt
+        stopped = stop_time(reason)
+        if stopped is not None:
+            earliest = stopped if earliest is None else min(earliest, stopped)
         # signoff voids a run whose output quotes an ngspice error, so the
         # reason goes to chunks.log and the output only says what happens
         failed_log = deck_path.with_suffix(".log")
         if failed_log.is_file():
-            failed_log.rename(directory / f"{stem}_failed_{max_step}.log")
+            failed_log.rename(directory / f"{stem}_from{chunk.start:g}_failed_{max_step}.log")
         with open(directory / "chunks.log", "a") as notes:
             notes.write(f"{title}: {chunk.label(count)}, maximum step {max_step}, "
                         f"{seconds:.0f} s: {reason}\n")
         print(f"{title}: {chunk.label(count)} did not complete with maximum step "
-              f"{max_step} after {seconds:.0f} s; reason in chunks.log", file=log, flush=True)
-    raise ChunkError(f"{title}: {chunk.label(count)} failed with every maximum step; "
-                     f"the last, {max_step}, stopped with: {reason}")
+              f"{max_step} after {seconds:.0f} s, reason in chunks.log", file=log, flush=True)
+    raise ChunkStopped(f"{title}: {chunk.label(count)} stopped with every maximum step "
+                       f"of {', '.join(steps)}, the last with: {reason}", earliest)
 
 
 def environment():
@@ -529,13 +565,37 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
         print(f"note: {env['header']} sets no method=gear; the chunk decks set it",
               file=log)
     fixed_text = SOURCES.read_text()
-    chunks = plan_chunks(total_periods, chunk_cycles)
+    pieces = [(chunk.start, chunk.stop) for chunk in plan_chunks(total_periods, chunk_cycles)]
 
-    parts, ic, reruns = [], (), 0
-    for chunk in chunks:
-        record, ic, attempts = run_chunk(title, chunk, len(chunks), tper, input_lines, env,
-                                         directory, ic, fixed_text, gear, log)
+    parts, ic, reruns, splits = [], (), 0, 0
+    while pieces:
+        start, stop = pieces.pop(0)
+        chunk = Chunk(len(parts), start, stop)
+        count = len(parts) + 1 + len(pieces)
+        try:
+            record, ic_next, attempts = run_chunk(
+                title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
+                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log)
+        except ChunkStopped as stopped:
+            reruns += STEPS_BEFORE_SPLIT
+            at = None if stopped.stopped_at is None else stopped.stopped_at / tper
+            cut = split_point(start, stop, at)
+            if cut is not None and splits < MAX_SPLITS:
+                splits += 1
+                print(f"{title}: split at period {cut:g} and run again", file=log, flush=True)
+                pieces[:0] = [(start, cut), (cut, stop)]
+                continue
+            try:
+                record, ic_next, attempts = run_chunk(
+                    title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
+                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log)
+            except ChunkStopped:
+                reruns += len(MAX_STEPS) - STEPS_BEFORE_SPLIT
+                record, ic_next, attempts = run_chunk(
+                    title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
+                    gear, (LAST_STEP,), log, LAST_OPTIONS)
         reruns += attempts
+        ic = ic_next
         parts.append(record)
     data = join_records(parts)
     np.savez_compressed(directory / f"{title}_record.npz", **data)

@@ -40,7 +40,7 @@ def figures(samples, record):
         raise ValueError(f"{len(samples['v1'])} cycles in the record, need {WARMUP + record}")
     window = slice(WARMUP, WARMUP + record)
     leak = e1_leak(samples["v1"][window], samples["y1"][window], samples["y2"][window],
-                   u=INPUT_V)
+                   u=INPUT_V, v2=samples["v2"][window])
     mean_output = 0.5 * samples["y1"][window].mean()
     return {
         "e1_leak": f"{leak:.4f}",

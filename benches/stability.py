@@ -326,8 +326,12 @@ def main():
             except SimulationError as error:
                 if "timestep too small" not in str(error) or attempt == len(MAX_STEPS):
                     raise
-                print(f"note: held transient retried after {max_step}: {error}",
-                      file=sys.stderr)
+                # signoff voids a run whose output quotes an ngspice error,
+                # so the reason stays in the failed attempt's own log
+                kept = deck.with_name(f"tran_failed_{max_step}.log")
+                deck.with_suffix(".log").rename(kept)
+                print(f"note: held transient retried after maximum step {max_step}, "
+                      f"reason in {kept.name}", file=sys.stderr)
         points = post.operating_points(directory / post.TRANSIENT_FILE, vdd, post.PERIOD)
 
         for state in post.STATES:

@@ -125,3 +125,102 @@ yet" means exactly that.
        mash_dc will replay the recorded clk, y1 and y2 through the RTL.
      - Combiner and its replay, not built yet.
      - Not run yet.
+
+2 Findings on the first transistor landing
+------------------------------------------
+
+After the first transistor cut landed, its netlists, benches and pending
+list were read in full and the modulator was run on copies with a
+diagnostic ngspice build. The table lists those findings in the same form.
+Where a result says "CI run", it is the clean-clone run that the README's
+results table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - LR-1
+     - The modulator transient stopped at a clock edge on a NaN from PSP103
+       that every ngspice retry started from.
+     - high
+     - mash_dc and mash_sine simulate their records in chunks restarted
+       through .ic, with reruns and splits before a stop (design notes,
+       2.4).
+     - ``make chunk_check``, and mash_dc and mash_sine in CI.
+     - chunk_check at tt: V1 within 0.7 uV of the unsplit 64-cycle run,
+       same bits. Modulator rows: CI run.
+   * - LR-2
+     - Latch 1 changed its held bit during the next phase, so the two
+       stages' DACs used different bits, and E1 did not cancel.
+     - high
+     - SR latch gated by the strobe, strobes limited to the gap after their
+       phase, comparator-safe step control (design notes, 1.12 and 2.8).
+       mash_dc counts the cycles where int1's DAC used another bit than the
+       recorded one and fails on any.
+     - mash_dc at every corner (y1_dac_mismatches, stage1_mean_error_pct,
+       e1_leak), the alternating-y1 bench (``make alt_y1``).
+     - alt_y1 at tt: int2's step follows the y1 of its own phase 1 with
+       0.19 mV rms residual, 59.6 mV for the pairing one cycle off, gains
+       0.166 on y1 Vref and -0.501 on V1. mash_dc: CI run.
+   * - LR-3
+     - pole1 holds at ±0.25 V, below int1's swing end.
+     - high
+     - Not made yet.
+     - pole1 at ±0.30 V.
+     - Not run yet.
+   * - LR-4
+     - The CMFB centres the outputs 25 to 37 mV low.
+     - medium
+     - Not made yet. pole1 and pole2 print output_cm_v.
+     - output_cm_v within 10 mV of vcm.
+     - Not met: 0.520 V at tt in pole1 (signoff sim).
+   * - LR-5
+     - The NMOS cascodes leave saturation at the swing ends.
+     - high
+     - Not made yet. settling_error and pole_error_int2 stay pending at
+       ff_hot.
+     - Crossings with stack margins.
+     - Not run yet.
+   * - LR-6
+     - No bench exercises the predictor's path.
+     - medium
+     - Not made yet.
+     - Prediction check in pole1's post script.
+     - Not run yet.
+   * - LR-7
+     - Int1's benches load it with a fixed capacitor, the cells carry no
+       wire loads, and cap_cmim's top plate faces the switches.
+     - medium
+     - Not made yet.
+     - The benches themselves.
+     - Not run yet.
+   * - LR-8
+     - The start-up time cannot exceed zero.
+     - medium
+     - Not made yet.
+     - bias_startup with two OTAs and a 1 us ramp.
+     - Not run yet.
+   * - LR-9
+     - The modulator cost 3.4 s of one thread per clock cycle and pole1 12
+       minutes.
+     - medium
+     - Clock generator with 42 devices instead of 72, shared y1 selects,
+       latch without its delayed precharge, trtol 50 and a 40 ns maximum
+       step (design notes, 1.10, 1.11 and 2.8). mash_sine records one tone
+       period (design notes, 2.9).
+     - 40-cycle standalone timing run, CPU minutes in the README.
+     - 2.3 s per cycle at tt with comparator-safe settings. pole1 at tt
+       took 9.4 minutes. The trap and gear comparison on pole1 is not run
+       yet.
+   * - LR-10
+     - Documents disagreed on figures.
+     - low
+     - Every figure in the README and this table names its run.
+     - Reading the documents.
+     - README, section 2.

@@ -388,14 +388,21 @@ def combine(y1, y2):
     return y1[1:] - np.diff(y2)
 
 
-def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None):
+def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None, v2=None, g2=G2):
     """Regression of the combined output's residual on (1 - z^-1) E1.
 
     E1[n] = vref*y1[n] - v1[n]/g1 is formed from stage 1 alone. The residual
     r[n] = vref*y[n] - u[n-1], where u[n] is the input integrated between
     v1[n] and v1[n+1]. With u None the input is taken as held and its level
-    is the mean of vref*y. Returns |sum(r x) / sum(x x)|, about 0 when the
-    second stage cancels E1 and about 1 when it does nothing.
+    is the mean of vref*y. Returns the magnitude of the coefficient on
+    (1 - z^-1) E1, about 0 when the second stage cancels E1 and about 1 when
+    it does nothing.
+
+    Without v2 the shaped second-stage error stays in the residual, and over
+    400 cycles its chance correlation with (1 - z^-1) E1 alone reads 0.002
+    to 0.12 for an ideal modulator. With v2, stage 2's state after it has
+    taken in E1[n], the error E2[n] = vref*y2[n] - v2[n]/g2 is formed as
+    well and (1 - z^-1)^2 E2, one cycle earlier, is a second regressor.
     """
     v1 = _vector("v1", v1, minimum=3)
     y = combine(y1, y2)
@@ -416,10 +423,22 @@ def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None):
         residual = output - u[:-1]
 
     x = np.diff(vref * y1 - v1 / g1)
-    energy = x @ x
-    if energy <= 0:
+    if x @ x <= 0:
         raise ValueError("E1 does not change over the record")
-    return float(abs(residual @ x / energy))
+    if v2 is None:
+        return float(abs(residual @ x / (x @ x)))
+
+    v2 = _vector("v2", v2, minimum=4)
+    if v2.size != v1.size:
+        raise ValueError(f"v2 has {v2.size} samples, v1 has {v1.size}")
+    x2 = np.diff(vref * np.asarray(y2, dtype=float) - v2 / g2, n=2)
+    if x2 @ x2 <= 0:
+        return float(abs(residual @ x / (x @ x)))
+    regressors = np.column_stack([x[1:], x2])
+    coefficients, _, rank, _ = np.linalg.lstsq(regressors, residual[1:], rcond=None)
+    if rank < 2:
+        raise ValueError("E1 and E2 terms are not independent over the record")
+    return float(abs(coefficients[0]))
 
 
 # ----------------------------------------------------------------------------

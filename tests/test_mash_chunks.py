@@ -170,18 +170,18 @@ def test_no_ic_lines_for_nothing():
 # ----------------------------------------------------------------------------
 
 def test_plan_cuts_in_the_middle_of_phase_1():
-    plan = chunks.plan_chunks(422)
+    plan = chunks.plan_chunks(422, 32)
     assert plan[0].start == 0.0 and plan[-1].stop == 422.0
     for before, after in zip(plan, plan[1:]):
         assert before.stop == after.start
         assert after.start % 1 == 0.25
-        assert after.start - before.start <= chunks.CHUNK_CYCLES + 0.25
+        assert after.start - before.start <= 32 + 0.25
     assert [chunk.start for chunk in plan[1:3]] == [32.25, 64.25]
     assert len(chunks.plan_chunks(422, None)) == 1
 
 
 def test_plan_joins_a_short_last_chunk():
-    plan = chunks.plan_chunks(65)
+    plan = chunks.plan_chunks(65, 32)
     assert [(c.start, c.stop) for c in plan] == [(0.0, 32.25), (32.25, 65.0)]
 
 
@@ -368,7 +368,7 @@ def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch):
     run, runs = stand_in(failures=2)
     monkeypatch.setattr(chunks, "run_ngspice", run)
     env = {"header": str(header), "netlist": "cells.spice", "dir": tmp_path / "run"}
-    data, reruns = chunks.simulate("t", 40, mash_dc.input_lines, env, log=io.StringIO())
+    data, reruns = chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
     assert reruns == 4
     assert [step for _, (_, step) in runs] == ["40n", "20n", "13n"] * 2
     assert data["scale"][0] == 0.0 and data["scale"][-1] == pytest.approx(40 * TPER)
@@ -388,6 +388,42 @@ def test_a_chunk_that_always_fails_names_itself_and_its_step(tmp_path, monkeypat
     monkeypatch.setattr(chunks, "run_ngspice", run)
     env = {"header": str(header), "netlist": "cells.spice", "dir": tmp_path / "run"}
     with pytest.raises(chunks.ChunkError) as error:
-        chunks.simulate("t", 40, mash_dc.input_lines, env, log=io.StringIO())
-    assert len(runs) == 1 + chunks.MAX_RERUNS == 4
-    assert "chunk 1 of 2" in str(error.value) and "7n" in str(error.value)
+        chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
+    assert [step for _, (_, step) in runs] == ["40n", "20n", "13n", "7n", "10n"]
+    assert "reltol=1e-4" in (tmp_path / "run" / "chunk000.sp").read_text()
+    assert "chunk 1 of 2" in str(error.value) and "10n" in str(error.value)
+
+
+def test_a_chunk_that_stops_twice_is_split_before_the_stop(tmp_path, monkeypatch):
+    header = tmp_path / "hdr.inc"
+    header.write_text(".option method=gear\n")
+    runs = []
+
+    def run(deck_path):
+        deck = deck_path.read_text()
+        stop, step = re.search(r"^tran \S+ (\S+) 0 (\S+)$", deck, re.M).groups()
+        runs.append((deck.splitlines()[0], step))
+        if len(runs) <= 2:
+            return f"doAnalyses: TRAN: Timestep too small; time={10.3 * TPER!r}"
+        raw = re.search(r"^write (\S+)$", deck, re.M).group(1)
+        write_raw(deck_path.parent / raw, float(stop))
+        return None
+
+    monkeypatch.setattr(chunks, "run_ngspice", run)
+    env = {"header": str(header), "netlist": "cells.spice", "dir": tmp_path / "run"}
+    data, reruns = chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
+    assert reruns == 2
+    titles = [title for title, _ in runs]
+    assert "periods 0 to 9," in titles[2] and "periods 9 to 32.25," in titles[3]
+    assert [step for _, step in runs] == ["40n", "20n", "40n", "40n", "40n"]
+    assert data["scale"][-1] == pytest.approx(40 * TPER)
+    assert np.all(np.diff(data["scale"]) > 0)
+
+
+def test_split_point():
+    assert chunks.split_point(32.25, 64.25, 10.3) == 41.25
+    assert chunks.split_point(32.25, 64.25, 10.6) == 42.25
+    assert chunks.split_point(32.25, 64.25, 1.2) is None
+    assert chunks.split_point(32.25, 64.25, None) is None
+    assert chunks.stop_time("Timestep too small; time = 2.31958e-05, timestep") == 2.31958e-05
+    assert chunks.stop_time("ngspice exit status 1") is None

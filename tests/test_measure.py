@@ -355,6 +355,29 @@ def test_e1_leak_cases():
     assert late > 1.2 and early > 1.2
 
 
+def test_e1_leak_with_stage_2_error_reads_the_gain_error():
+    for start in (-0.1, 0.0, 0.07):
+        run = held_run(v1_0=start, w_0=start / 3)
+        assert e1_leak(run["v1"], run["y1"], run["y2"], u=U_HELD, v2=run["w"]) < 1e-6
+    for error in (0.05, -0.1, 0.3):
+        run = held_run(stage2_gain_error=error)
+        leak = e1_leak(run["v1"], run["y1"], run["y2"], u=U_HELD, v2=run["w"])
+        assert leak == pytest.approx(abs(error), rel=0.02)
+    flipped = held_run(stage2_gain_error=-2.0)
+    assert e1_leak(flipped["v1"], flipped["y1"], flipped["y2"], v2=flipped["w"]) == \
+        pytest.approx(2.0, rel=0.02)
+
+    working = held_run()
+    v1, y1, y2, w = working["v1"], working["y1"], working["y2"], working["w"]
+    late = e1_leak(v1[1:], y1[1:], y2[:-1], u=U_HELD, v2=w[:-1])
+    early = e1_leak(v1[:-1], y1[:-1], y2[1:], u=U_HELD, v2=w[1:])
+    assert late > 1.2 and early > 1.2
+    dead = e1_leak(v1, y1, np.ones_like(y2), u=U_HELD, v2=np.zeros_like(w))
+    assert 0.8 < dead < 1.2
+    with pytest.raises(ValueError):
+        e1_leak(v1, y1, y2, v2=w[:-1])
+
+
 def test_e1_leak_rejects_garbled_input():
     run = held_run()
     v1, y1, y2 = run["v1"], run["y1"], run["y2"]
