@@ -85,15 +85,15 @@ while the block was designed.
    The first clock generator switched 30 stages in turn at every clock
    edge, with three-inverter delay chains and two-inverter feedback delays
    of long devices. Alone it took 18000 Newton iterations for 12 clock
-   cycles at tt, which set the whole modulator's cost of 3.4 s per cycle.
-   Each phase now has one NOR, one driver pair whose first inverter gives
-   the complement, one slow L = 1 um inverter before the delayed driver
-   pair, and one slow inverter loaded by 73 fF of cap_cmim in the feedback
-   to the other NOR (42 devices against 72). Alone it takes 12000
-   iterations for the same 12 cycles. At tt, p1 to p1d is 1.1 ns and p1d
-   to p2 is 2.0 ns (1.5 and 3.1 ns at ss_cold, 1.0 and 1.5 ns at ff_hot),
-   and the modulator's V1 samples moved by at most 16 uV against the old
-   generator over 10 cycles with the same bits.
+   cycles at tt, about as many as the rest of the modulator added. Each
+   phase now has one NOR, one driver pair whose first inverter gives the
+   complement, one slow L = 1 um inverter before the delayed driver pair,
+   and one slow inverter loaded by 120 fF of cap_cmim in the feedback to the
+   other NOR (46 devices against 72, strobes included). At tt p1 to p1d is
+   1.1 ns and p1d to p2 is 3.0 ns (1.5 and 4.7 ns at ss_cold, 1.0 and 2.4
+   ns at ff_hot). In standalone 12-cycle modulator runs at tt with the same
+   settings the run time fell from 46 s to 28 s, and V1 moved by at most
+   16 uV with the same bits.
 
 1.11 Duplicated y1 selects
    Int2's y1 selects gated the same bit with the same delayed phase 1 as
@@ -117,7 +117,10 @@ while the block was designed.
    for the gap after its integrator's phase (3.0 ns at tt, 4.7 ns at
    ss_cold, 2.4 ns at ff_hot), so the comparator is precharged again before
    the prediction moves its input. The latch resolves 0.2 mV in 1.0 ns at
-   tt, 1.9 ns at ss_cold and 0.65 ns at ff_hot.
+   tt, 1.9 ns at ss_cold and 0.65 ns at ff_hot. A loosely stepped bench once
+   left an SR latch balanced between the rails after a short strobe, so
+   the pull-up on q is 1.2 um against 1 um on qb, and a balanced state
+   resolves to q = 1.
 
 2 Benches and simulator
 -----------------------
@@ -202,3 +205,14 @@ while the block was designed.
    only that an attempt was rerun and keep the simulator's text in the run
    folder (chunks.log and the failed attempt's log).
 
+
+2.11 Cancellation figure read the second stage's own error
+   The first cancellation regression took the combined output's residual
+   against (1 - z^-1) E1 alone. The residual also holds the shaped error
+   of stage 2, whose chance correlation with that regressor over 400
+   cycles read 0.002 to 0.12 for an ideal modulator, against a limit of
+   0.1, and a 10% gain error of stage 2 could read as 0.014. The regression
+   now also takes (1 - z^-1)^2 E2, formed from V2 and y2 like E1, and then
+   reads 0 for an ideal modulator and the gain error itself otherwise. On
+   the same mash_dc record at tt (signoff sim of commit 5dcba77) the old
+   regression read 0.096 and the new one 0.0036.

@@ -31,30 +31,37 @@ yet" means exactly that.
      - g2 = 1/6, Cf = 1.5 pF, Cc = 1 pF, OTA of 50 dB or more.
      - pole2 at every corner (CI). The charge-model pytest waits for the
        model.
-     - pole2 (signoff sim): 3.4e-5 at tt and 1.9e-5 at ss_cold, met;
-       4.0e-4 at ff_hot, missed and pending (output headroom, DR-7).
+     - pole2 in the CI run of commit 1c360e7: 6.3e-5 at tt and 5.6e-5 at
+       ss_cold, met. 2.28e-4 at ff_hot, missed and pending (output
+       headroom, DR-7).
    * - DR-2
      - Noise budget did not close at the fast corner with 2 pF capacitors.
      - high
      - Cs = Cc = 3 pF, Cf = 9 pF, both phase states in the budget.
      - noise at every corner at 85 C (CI), post tests of equal and unequal
        states.
-     - README, noise row.
+     - CI run of commit 1c360e7: 11.0 to 12.1 uV, met (README).
    * - DR-3
      - Int2 paired the old y1 with the new V1, up to 1 V of error.
      - high
      - y1 and y2 enter int2 as DAC steps on the delayed phase 1.
-     - mash_dc and mash_sine print int2's peak output. The short bench that
-       forces y1 to alternate is not built yet.
-     - v2_peak_v in the README. Alternating-y1 bench not run yet.
+     - mash_dc and mash_sine print int2's peak output. ``make alt_y1``
+       forces a y1 pattern into int2 and fits its step to the designed
+       pairing and to the pairing one cycle off.
+     - ``make alt_y1`` at tt on commit 1c360e7 (outside CI): residual
+       0.19 mV rms for the designed pairing and 59.6 mV for the other one. v2_peak_v in the README.
    * - DR-4
      - A held input of Vref/2 hides a dead second stage.
      - high
      - Every-corner row is the E1 regression at 0.2113 V.
-     - transistor_cancellation at every corner (CI), e1_leak pytest cases
-       (0.0018 working, 1.000 dead, 2.002 flipped, 1.44 to 1.46 pairing
-       off). The y1-select-tied-off run is not run yet.
-     - README, cancellation row. Tied-off run not run yet.
+     - transistor_cancellation at every corner (CI). The regression also
+       takes stage 2's own error from V2 and y2, because without it an
+       ideal modulator read 0.002 to 0.12 over 400 cycles. pytest cases
+       give below 1e-6 working, the gain error itself for 5 to 30%, 1.0
+       dead, 2.0 flipped and above 1.2 with the pairing off. The
+       y1-select-tied-off run is not run yet.
+     - CI run of commit 1c360e7: 0.0027 to 0.0081, met (README).
+       Tied-off run not run yet.
    * - DR-5
      - Frozen-phase .ac and .noise have no DC path, so margins and noise
        come out around a wrong bias.
@@ -63,7 +70,7 @@ yet" means exactly that.
        transient, and a 5 mV common-mode check.
      - stability and noise benches. The 2% strong current source copy and
        the transient cross-check are not run yet.
-     - README, stability rows.
+     - CI run of commit 1c360e7: 90.4 to 105.8 degrees, met (README).
    * - DR-6
      - Start-up row passed a start-up that never lets go.
      - high
@@ -85,9 +92,11 @@ yet" means exactly that.
    * - DR-8
      - A symmetric Hann window fails an ideal modulator at 2048 samples.
      - medium
-     - Coherent tone and periodic Hann window.
-     - pytest: ideal MASH stream at least 83 dB (84.7 dB), pure tone leaks
-       below -120 dBc into bins 4 to 8.
+     - Coherent tone and periodic Hann window. mash_sine records one tone
+       period of 1024 cycles, with the noise in bins 3 and 4 (design notes,
+       2.9).
+     - pytest: ideal MASH stream at least 83 dB in 2048 and in 1024
+       samples, pure tone leaks below -120 dBc into bins 4 to 8.
      - Passed in the pytest run of make check.
    * - DR-9
      - The combiner's pairing rests on an unstated clock edge.
@@ -99,9 +108,10 @@ yet" means exactly that.
    * - DR-10
      - The spectrum run overran its time-out.
      - medium
-     - mash_sine has its own minutes, points per cycle were measured.
+     - mash_sine has its own minutes, points per cycle were measured on a
+       40-cycle run.
      - Timing runs in the README.
-     - README.
+     - README, sections 2.2 and 2.3.
    * - DR-11
      - The whole run missed 120 minutes on 2 cores.
      - medium
@@ -154,7 +164,8 @@ results table names.
        2.4).
      - ``make chunk_check``, and mash_dc and mash_sine in CI.
      - chunk_check at tt: V1 within 0.7 uV of the unsplit 64-cycle run,
-       same bits. Modulator rows: CI run.
+       same bits. mash_dc and mash_sine completed at every corner in the CI
+       run of commit 1c360e7 after 3 to 14 chunk reruns.
    * - LR-2
      - Latch 1 changed its held bit during the next phase, so the two
        stages' DACs used different bits, and E1 did not cancel.
@@ -165,9 +176,12 @@ results table names.
        recorded one and fails on any.
      - mash_dc at every corner (y1_dac_mismatches, stage1_mean_error_pct,
        e1_leak), the alternating-y1 bench (``make alt_y1``).
-     - alt_y1 at tt: int2's step follows the y1 of its own phase 1 with
+     - alt_y1 at tt on commit 1c360e7: int2's step follows the y1 of its
+       own phase 1 with
        0.19 mV rms residual, 59.6 mV for the pairing one cycle off, gains
-       0.166 on y1 Vref and -0.501 on V1. mash_dc: CI run.
+       0.166 on y1 Vref and -0.501 on V1. CI run of commit 1c360e7: no DAC
+       bit mismatch at any corner, e1_leak 0.0027 to 0.0081, stage 1's
+       mean within 0.62 % of the input.
    * - LR-3
      - pole1 holds at ±0.25 V, below int1's swing end.
      - high
@@ -210,14 +224,15 @@ results table names.
      - The modulator cost 3.4 s of one thread per clock cycle and pole1 12
        minutes.
      - medium
-     - Clock generator with 42 devices instead of 72, shared y1 selects,
+     - Clock generator with 46 devices instead of 72, shared y1 selects,
        latch without its delayed precharge, trtol 50 and a 40 ns maximum
        step (design notes, 1.10, 1.11 and 2.8). mash_sine records one tone
        period (design notes, 2.9).
-     - 40-cycle standalone timing run, CPU minutes in the README.
-     - 2.3 s per cycle at tt with comparator-safe settings. pole1 at tt
-       took 9.4 minutes. The trap and gear comparison on pole1 is not run
-       yet.
+     - 40-cycle standalone timing run, run minutes in the README.
+     - 2.3 s per cycle at tt with comparator-safe settings. In the CI run
+       of commit 1c360e7 pole1 took 9.7 to 10.4 minutes a run and the
+       whole run 66.6 minutes on 8 cores, about 145 on 2 (not met). The
+       trap and gear comparison on pole1 is not run yet.
    * - LR-10
      - Documents disagreed on figures.
      - low

@@ -24,6 +24,9 @@ g2 = 1/6) followed by a StrongARM comparator with its own 1-bit DAC. Stage 1
 integrates in phase 2 and predicts in phase 1. Stage 2 integrates
 E1 − y2·Vref in phase 1. The combiner forms y = y1·z^-1 − (1 − z^-1)·y2.
 Phase 1 is clk high, so the combiner registers on the falling clk edge.
+Each comparator is strobed only in the gap after its integrator's phase and
+holds its bit from then on, while the prediction moves the integrator's
+output.
 
 The blocks below make up the modulator. Leaf cells are xschem schematics,
 the assemblies are hand-written SPICE.
@@ -32,8 +35,8 @@ the assemblies are hand-written SPICE.
 |------------------|------------------------------|--------------------------------------------------------------|
 | nyala_ota        | cells/nyala_ota.sch          | folded cascode, PMOS input, switched-capacitor CMFB          |
 | nyala_bias       | cells/nyala_bias.sch         | constant-gm core with rppd, wide-swing cascode bias, start-up |
-| nyala_latch      | cells/nyala_latch.sch        | StrongARM comparator with an SR latch                        |
-| nyala_clkgen     | cells/nyala_clkgen.sch       | non-overlapping and delayed phases, strobes                  |
+| nyala_latch      | cells/nyala_latch.sch        | StrongARM comparator, SR latch gated by the strobe          |
+| nyala_clkgen     | cells/nyala_clkgen.sch       | non-overlapping and delayed phases, gap strobes              |
 | nyala_dacsel     | cells/nyala_dacsel.sch       | gates a held bit with a phase for one DAC switch pair        |
 | nyala_tgate      | cells/nyala_tgate.sch        | transmission gate                                            |
 | nyala_int1_core  | netlist/nyala_int1_core.sp   | first integrator with predictive CDS                         |
@@ -44,67 +47,94 @@ the assemblies are hand-written SPICE.
 ## 2 Results
 
 Every figure below comes from transistor-level schematic netlists with
-estimated wire loads (no layout is drawn yet). They were made by one
-`signoff run signoff/nyala.toml` inside `.ci/run`, on a clean clone of the
-design of commit f855c78, whose circuits and benches this README describes.
+estimated wire loads, because no layout is drawn yet. All of them were made
+by one `signoff run signoff/nyala.toml` inside `.ci/run`, on a clean clone
+of commit 1c360e7, whose circuits and benches this README describes.
 `make check` leaves every figure in build/signoff/nyala/report.json.
 
-| Row                          | Limit          | tt        | ss_cold  | ff_hot   | Source    |
-|------------------------------|----------------|-----------|----------|----------|-----------|
-| pole_error_int1              | ≤ 2e-4         | 1.05e-5   | 4.69e-6  | 1.65e-4  | schematic |
-| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples | 7.0e-6 to 1.42e-5 | | | schematic |
-| pole_error_int2              | ≤ 2e-4         | 2.13e-5   | 1.91e-5  | 3.97e-4 (missed) | schematic |
-| settling_error               | ≤ 0.05 %       | 0.0088 %  | 0.0034 % | 0.275 % (missed) | schematic |
-| phase_margin_dm_int1         | ≥ 60°          | 98.5°     | 105.8°   | 96.6°    | schematic |
-| phase_margin_cm_int1         | ≥ 60°          | 95.3°     | 98.5°    | 94.3°    | schematic |
-| phase_margin_dm_int2         | ≥ 60°          | 95.5°     | 102.4°   | 91.7°    | schematic |
-| phase_margin_cm_int2         | ≥ 60°          | 92.1°     | 96.2°    | 90.4°    | schematic |
-| bias_startup                 | ≤ 10 µs        | 0 µs      | 0 µs     | 0 µs     | schematic |
-| noise_in_band (85 °C)        | ≤ 16 µV rms    | 11.57 µV  | 11.04 µV | 12.13 µV | .noise estimate, schematic |
-| transistor_cancellation      | ≤ 0.1          | not measured | not measured | not measured | schematic |
-| transistor_sndr              | ≥ 78 dB        | not measured | | | schematic |
-| power                        | ≤ 0.6 mW       | not measured | | | schematic |
-| sndr, sndr_peak, model_agreement | 78 dB, 82 dB, 1 % | model not built | | | model |
+| Row                          | Limit              | tt        | ss_cold   | ff_hot    | Source    |
+|------------------------------|--------------------|-----------|-----------|-----------|-----------|
+| pole_error_int1              | ≤ 2e-4             | 8.64e-6   | 5.27e-6   | 1.11e-4   | schematic |
+| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples at tt | 7.07e-6 to 1.46e-5 | | | schematic |
+| pole_error_int2              | ≤ 2e-4             | 6.29e-5   | 5.61e-5   | 2.28e-4 (missed) | schematic |
+| settling_error               | ≤ 0.05 %           | 0.0091 %  | 0.0036 %  | 0.271 % (missed) | schematic |
+| phase_margin_dm_int1         | ≥ 60°              | 98.5°     | 105.8°    | 96.6°     | schematic |
+| phase_margin_cm_int1         | ≥ 60°              | 95.3°     | 98.5°     | 94.3°     | schematic |
+| phase_margin_dm_int2         | ≥ 60°              | 95.5°     | 102.4°    | 91.7°     | schematic |
+| phase_margin_cm_int2         | ≥ 60°              | 92.1°     | 96.3°     | 90.4°     | schematic |
+| bias_startup                 | ≤ 10 µs            | 0 µs      | 0 µs      | 0 µs      | schematic |
+| noise_in_band (85 °C)        | ≤ 16 µV rms        | 11.57 µV  | 11.04 µV  | 12.13 µV  | .noise estimate, schematic |
+| transistor_cancellation      | ≤ 0.1              | 0.0036    | 0.0027    | 0.0081    | schematic |
+| transistor_sndr              | ≥ 78 dB, tt only   | 86.19 dB  |           |           | schematic |
+| power                        | ≤ 0.6 mW, tt only  | 0.208 mW  |           |           | schematic |
+| sndr, sndr_peak              | ≥ 78 dB, 82 dB     | model not built yet | | | model |
+| model_agreement              | ≤ 1 % of full scale | model not built yet | | | model |
+| logic rows (six)             | 0 failures, slack ≥ 0 | combiner not built yet | | | RTL |
 
-The whole-modulator transient does not complete yet. ngspice stops it with
-"timestep too small" at node vrefp about 5 ns after a clock edge, after 1 to
-160 cycles, in every simulator setting tried (doc/design_notes.rst, 2.4). The
-runs that did complete show the modulator working. An 80-cycle standalone
-ngspice run at tt with the held 0.2113 V input of mash_dc decided stage 1
-correctly, kept the second integrator within ±0.153 V differential and
-gave an E1 regression of 0.036 over cycles 10 to 79 (the row's limit is
-0.1 over 400 cycles). Runs of the first 40 cycles drew 123 to 176 µA at
-1.2 V (0.15 to 0.21 mW). None of these is a row figure. In the same CI run mash_sine stopped at 63 us
-and mash_dc at 110 µs (tt), 118 µs (ss_cold) and 5.9 µs (ff_hot).
+The modulator benches also print figures that no row judges. In mash_dc
+(held 0.2113 V input, 400 cycles after 20 of warm-up) stage 1's mean output
+differed from the input by -0.62 % at every corner (the 400-cycle mean
+resolves 0.6 %), and the bit that int1's DAC used differed from the
+recorded y1 in no cycle at any corner. Its chunks were rerun 3 times at tt,
+13 at ss_cold and 14 at ff_hot, and those of mash_sine 9 times. In
+mash_sine int1 peaked at 0.250 V and int2 at 0.163 V differential. The rows
+that are not met, and the parts not built yet, stand in signoff/pending
+with their figures, and CI prints that list after every run.
 
-The rows still open are listed, with their reasons, in signoff/pending, which
-CI prints after every run.
+### 2.1 Whole-modulator transients
 
-### 2.1 Simulation cost
+ngspice stops a long transient of the whole modulator near a clock edge,
+after 1 to 160 cycles, on a NaN that PSP103 returns in a Newton iteration
+(design notes, 2.4). mash_dc and mash_sine therefore simulate their records
+in chunks of 16 cycles, each started from the previous chunk's final node
+voltages through .ic. A chunk that stops is rerun with a smaller maximum
+step, then split a cycle before the stop, and last run with tighter
+tolerances. `make chunk_check` compares 64 cycles at tt run whole and as two
+chunks. Its run of commit 6cc8135 gave the same bits and V1 samples within
+0.7 µV.
 
-The whole modulator holds about 370 PSP devices. Standalone ngspice runs of
-it at tt, on one thread each with four runs sharing the 8 cores, gave the
-cost per clock cycle below. The clock generator alone takes about 500 of
-the time points, because its delay chains switch one after another.
+The modulator benches run with reltol 2e-4, trtol 50 and chgtol 3e-15 and a
+40 ns maximum step. The small chgtol is needed by the comparators, which
+otherwise decided inputs of 10 mV the wrong way (design notes, 2.8). A
+record of two tone periods would take about 90 minutes of one thread, so
+mash_sine records one tone period of 1024 cycles, with the tone in bin 1 and
+the noise read in bins 3 and 4 (design notes, 2.9).
 
-| Setting                                     | Run        | Points per cycle | Seconds per cycle |
-|---------------------------------------------|------------|------------------|-------------------|
-| reltol 1e-4, 20 ns maximum step             | 40 cycles  | 640              | 5.5               |
-| reltol 3e-4, 20 ns maximum step             | 40 cycles  | 433              | 4.3               |
-| reltol 2e-4, trtol 30, 10 ns maximum step   | 12 cycles  | 283              | 3.0               |
+### 2.2 Simulation cost
 
-At the last setting, which mash_sine and mash_dc use, the 2080 cycles of
-mash_sine need about 1.7 hours, beyond signoff's 30 minutes for one run and
-CI's two hours, besides the timestep failures above.
+A standalone 40-cycle ngspice run of the netlists of commit fd443a0 at tt,
+on one thread with other runs sharing the machine, needed 228 accepted time
+points and 2.3 s per clock cycle with these settings. The same run of the
+first cut (commit 94abbf5) needed 321 points and 3.4 s with reltol 2e-4,
+trtol 30 and a 10 ns maximum step. The clock
+generator and the DAC selects now hold 42 fewer devices (design notes,
+1.10 and 1.11).
 
-### 2.2 CI time
+The run times below are each run's own wall time in the CI run of section
+2.3, from the first to the last file that it wrote, while eight runs shared
+the machine. Each run uses one ngspice thread, so this is close to its CPU
+time.
 
-The clean-clone `.ci/run` of commit f855c78 took 30 min 26 s of wall time on
-8 cores and 207 min of user CPU time, ending in SIGNOFF OPEN. The sign-off's
-spec check took 1810 s of it. mash_dc stopped at 110 µs (tt), 118 µs
-(ss_cold) and 5.9 µs (ff_hot) of its 412 µs record and mash_sine at 63 µs of
-2032 µs, so a run in which both complete would take far longer. The CPU minutes of each bench were
-not extracted from that run's logs.
+| Bench     | Runs                         | Minutes per run | Minutes in all |
+|-----------|------------------------------|-----------------|----------------|
+| mash_sine | tt                           | 47.7            | 47.7           |
+| mash_dc   | tt, ss_cold, ff_hot          | 19.8 to 26.0    | 68.2           |
+| pole1     | three corners and 8 samples  | 9.7 to 10.4     | 110.9          |
+| pole2     | three corners                | 11.0 to 11.4    | 33.5           |
+| noise     | three corners at 85 °C       | 0.8 to 8.8      | 10.5           |
+| stability | three corners                | 2.5 to 3.8      | 8.9            |
+| settle    | three corners                | 1.9 to 2.0      | 5.8            |
+| startup   | three corners                | under 0.1       | 0.1            |
+
+### 2.3 CI time
+
+The clean-clone `.ci/run` of commit 1c360e7, with an empty HOME, took
+66 min 38 s of wall time on 8 cores and 284.5 min of user CPU time, and
+ended in SIGNOFF OPEN with 178 tests passed. The sign-off's spec check took
+3970 s of it, because mash_sine started only after 19 minutes, when the
+pole benches had left cores free. On 2 cores the same run would need about
+145 minutes, beyond CI's two hours, so the pole benches must become cheaper
+before the project moves to a smaller machine (design review, LR-9).
 
 ## 3 Use
 
@@ -121,13 +151,21 @@ sign-off. SIGNOFF OPEN means that everything still failing stands in
 signoff/pending. It also needs xschem, ngspice 45 and the IHP SG13G2 PDK under
 $PDK_ROOT, and Python 3 with numpy, scipy and pytest.
 
+Two make targets run outside CI and their results are recorded here and in
+the design review. `make chunk_check` compares a 64-cycle modulator run at
+tt with the same run split into two chunks. `make alt_y1` drives int2 with a
+forced y1 pattern and shows which pairing of y1 and V1 its step follows.
+On commit 1c360e7 at tt it fitted int2's step with 0.19 mV rms for the
+designed pairing and 59.6 mV for the pairing one cycle off, with gains of
+0.166 on y1 Vref and -0.501 on V1 against 1/6 and -1/2.
+
 ## 4 Repository
 
 | Folder   | Content                                                        |
 |----------|----------------------------------------------------------------|
 | cells    | xschem leaf schematics, netlisted into build/ by make           |
 | netlist  | SPICE assemblies                                               |
-| benches  | ngspice decks and their post scripts                           |
+| benches  | ngspice decks, command benches and their post scripts          |
 | model    | measurement code used by the post scripts                      |
 | signoff  | sign-off configuration, the locked limits and the pending list |
 | tests    | pytest of the measurement code, planted faults                 |
