@@ -177,8 +177,8 @@ results table names.
      - mash_dc at every corner (y1_dac_mismatches, stage1_mean_error_pct,
        e1_leak), the alternating-y1 bench (``make alt_y1``).
      - alt_y1 at tt on commit 1c360e7: int2's step follows the y1 of its
-       own phase 1 with
-       0.19 mV rms residual, 59.6 mV for the pairing one cycle off, gains
+       own phase 1 with 0.19 mV rms residual, 59.6 mV for the pairing one
+       cycle off, gains
        0.166 on y1 Vref and -0.501 on V1. CI run of commit 1c360e7: no DAC
        bit mismatch at any corner, e1_leak 0.0027 to 0.0081, stage 1's
        mean within 0.62 % of the input.
