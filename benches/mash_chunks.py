@@ -17,8 +17,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+for folder in (ROOT, ROOT / "benches"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
 
 from model.spice_data import SpiceDataError  # noqa: E402
 
@@ -600,6 +601,36 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
     data = join_records(parts)
     np.savez_compressed(directory / f"{title}_record.npz", **data)
     return data, reruns
+
+
+def run_bench(title, record, extra_periods, input_lines, figures, argv=None):
+    """Run a modulator command bench and print its figures; None on failure.
+
+    figures(data, samples, vdd, cycles) gives the figures of the record.
+    """
+    from mash_samples import cycle_samples
+
+    parser = argparse.ArgumentParser(description=f"{title} command bench")
+    parser.add_argument("--cycles", type=int, default=record,
+                        help="record cycles (development only)")
+    args = parser.parse_args(argv)
+    if args.cycles < 4:
+        parser.error("--cycles must be at least 4")
+
+    try:
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not vdd > 0:
+            raise ChunkError("SIGNOFF_VDD is not set")
+        data, reruns = simulate(title, extra_periods + args.cycles, input_lines)
+        values = figures(data, cycle_samples(data, vdd), vdd, args.cycles)
+    except (ChunkError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return None
+
+    values["chunk_reruns"] = str(reruns)
+    for name, value in values.items():
+        print(f"{name} = {value}")
+    return values
 
 
 # ----------------------------------------------------------------------------

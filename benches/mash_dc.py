@@ -3,8 +3,6 @@
 # mash_dc.py  whole modulator at a held input: E1 cancellation
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mash_chunks  # noqa: E402
-from mash_samples import cycle_samples, y1_dac_mismatches  # noqa: E402
+from mash_samples import y1_dac_mismatches  # noqa: E402
 from model.measure import e1_leak  # noqa: E402
 
 WARMUP = 20
@@ -34,7 +32,7 @@ def input_lines(start_periods):
     ]
 
 
-def figures(samples, record):
+def figures(data, samples, vdd, record):
     """Figures of a record; raises ValueError."""
     if len(samples["v1"]) < WARMUP + record:
         raise ValueError(f"{len(samples['v1'])} cycles in the record, need {WARMUP + record}")
@@ -54,31 +52,9 @@ def figures(samples, record):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="mash_dc command bench")
-    parser.add_argument("--cycles", type=int, default=RECORD,
-                        help="record cycles (development only)")
-    args = parser.parse_args(argv)
-    if args.cycles < 4:
-        parser.error("--cycles must be at least 4")
-
-    try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise mash_chunks.ChunkError("SIGNOFF_VDD is not set")
-        data, reruns = mash_chunks.simulate("mash_dc", WARMUP + args.cycles + TAIL,
-                                            input_lines)
-    except mash_chunks.ChunkError as error:
-        print(f"error: {error}", file=sys.stderr)
+    values = mash_chunks.run_bench("mash_dc", RECORD, WARMUP + TAIL, input_lines, figures, argv)
+    if values is None:
         return 1
-    try:
-        values = figures(cycle_samples(data, vdd), args.cycles)
-    except ValueError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    values["chunk_reruns"] = str(reruns)
-    for name, value in values.items():
-        print(f"{name} = {value}")
     mismatches = int(values["y1_dac_mismatches"])
     if mismatches:
         print(f"error: y1 changed between the end of phase 1 and the end of the following "

@@ -3,8 +3,6 @@
 # mash_sine.py  whole modulator with a -6 dBFS tone: SNDR and supply power
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mash_chunks  # noqa: E402
-from mash_samples import cycle_samples  # noqa: E402
 from model.measure import combine, sndr_db, supply_power_mw  # noqa: E402
 
 WARMUP = 32
@@ -75,28 +72,9 @@ def figures(data, samples, vdd, record):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="mash_sine command bench")
-    parser.add_argument("--cycles", type=int, default=RECORD,
-                        help="record cycles (development only)")
-    args = parser.parse_args(argv)
-    if args.cycles < 4:
-        parser.error("--cycles must be at least 4")
-
-    try:
-        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-        if not vdd > 0:
-            raise mash_chunks.ChunkError("SIGNOFF_VDD is not set")
-        data, reruns = mash_chunks.simulate("mash_sine", WARMUP + args.cycles + TAIL,
-                                            input_lines)
-        values = figures(data, cycle_samples(data, vdd), vdd, args.cycles)
-    except (mash_chunks.ChunkError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    values["chunk_reruns"] = str(reruns)
-    for name, value in values.items():
-        print(f"{name} = {value}")
-    return 0
+    values = mash_chunks.run_bench("mash_sine", RECORD, WARMUP + TAIL, input_lines, figures,
+                                   argv)
+    return 1 if values is None else 0
 
 
 if __name__ == "__main__":
