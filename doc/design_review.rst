@@ -31,7 +31,7 @@ yet" means exactly that.
      - g2 = 1/6, Cf = 1.5 pF, Cc = 1 pF, OTA of 50 dB or more.
      - pole2 at every corner (CI). The charge-model pytest waits for the
        model.
-     - pole2 in the CI run of commit 1c360e7: 6.3e-5 at tt and 5.6e-5 at
+     - pole2 in the CI run of commit 7b3220e: 6.3e-5 at tt and 5.6e-5 at
        ss_cold, met. 2.28e-4 at ff_hot, missed and pending (output
        headroom, DR-7).
    * - DR-2
@@ -40,7 +40,7 @@ yet" means exactly that.
      - Cs = Cc = 3 pF, Cf = 9 pF, both phase states in the budget.
      - noise at every corner at 85 C (CI), post tests of equal and unequal
        states.
-     - CI run of commit 1c360e7: 11.0 to 12.1 uV, met (README).
+     - CI run of commit 7b3220e: 11.0 to 12.1 uV, met (README).
    * - DR-3
      - Int2 paired the old y1 with the new V1, up to 1 V of error.
      - high
@@ -60,7 +60,7 @@ yet" means exactly that.
        give below 1e-6 working, the gain error itself for 5 to 30%, 1.0
        dead, 2.0 flipped and above 1.2 with the pairing off. The
        y1-select-tied-off run is not run yet.
-     - CI run of commit 1c360e7: 0.0027 to 0.0081, met (README).
+     - CI run of commit 7b3220e: 0.0027 to 0.0081, met (README).
        Tied-off run not run yet.
    * - DR-5
      - Frozen-phase .ac and .noise have no DC path, so margins and noise
@@ -70,7 +70,7 @@ yet" means exactly that.
        transient, and a 5 mV common-mode check.
      - stability and noise benches. The 2% strong current source copy and
        the transient cross-check are not run yet.
-     - CI run of commit 1c360e7: 90.4 to 105.8 degrees, met (README).
+     - CI run of commit 7b3220e: 90.4 to 105.8 degrees, met (README).
    * - DR-6
      - Start-up row passed a start-up that never lets go.
      - high
@@ -165,7 +165,7 @@ results table names.
      - ``make chunk_check``, and mash_dc and mash_sine in CI.
      - chunk_check at tt: V1 within 0.7 uV of the unsplit 64-cycle run,
        same bits. mash_dc and mash_sine completed at every corner in the CI
-       run of commit 1c360e7 after 3 to 14 chunk reruns.
+       run of commit 7b3220e after 3 to 14 chunk reruns.
    * - LR-2
      - Latch 1 changed its held bit during the next phase, so the two
        stages' DACs used different bits, and E1 did not cancel.
@@ -179,7 +179,7 @@ results table names.
      - alt_y1 at tt on commit 1c360e7: int2's step follows the y1 of its
        own phase 1 with 0.19 mV rms residual, 59.6 mV for the pairing one
        cycle off, gains
-       0.166 on y1 Vref and -0.501 on V1. CI run of commit 1c360e7: no DAC
+       0.166 on y1 Vref and -0.501 on V1. CI run of commit 7b3220e: no DAC
        bit mismatch at any corner, e1_leak 0.0027 to 0.0081, stage 1's
        mean within 0.62 % of the input.
    * - LR-3
@@ -230,8 +230,8 @@ results table names.
        period (design notes, 2.9).
      - 40-cycle standalone timing run, run minutes in the README.
      - 2.3 s per cycle at tt with comparator-safe settings. In the CI run
-       of commit 1c360e7 pole1 took 9.7 to 10.4 minutes a run and the
-       whole run 66.6 minutes on 8 cores, about 145 on 2 (not met). The
+       of commit 7b3220e pole1 took 9.2 to 10.5 minutes a run and the
+       whole run 61.1 minutes on 8 cores, about 135 on 2 (not met). The
        trap and gear comparison on pole1 is not run yet.
    * - LR-10
      - Documents disagreed on figures.

@@ -49,7 +49,7 @@ the assemblies are hand-written SPICE.
 Every figure below comes from transistor-level schematic netlists with
 estimated wire loads, because no layout is drawn yet. All of them were made
 by one `signoff run signoff/nyala.toml` inside `.ci/run`, on a clean clone
-of commit 1c360e7, whose circuits and benches this README describes.
+of commit 7b3220e, whose circuits and benches this README describes.
 `make check` leaves every figure in build/signoff/nyala/report.json.
 
 | Row                          | Limit              | tt        | ss_cold   | ff_hot    | Source    |
@@ -117,24 +117,26 @@ time.
 
 | Bench     | Runs                         | Minutes per run | Minutes in all |
 |-----------|------------------------------|-----------------|----------------|
-| mash_sine | tt                           | 47.7            | 47.7           |
-| mash_dc   | tt, ss_cold, ff_hot          | 19.8 to 26.0    | 68.2           |
-| pole1     | three corners and 8 samples  | 9.7 to 10.4     | 110.9          |
-| pole2     | three corners                | 11.0 to 11.4    | 33.5           |
-| noise     | three corners at 85 °C       | 0.8 to 8.8      | 10.5           |
-| stability | three corners                | 2.5 to 3.8      | 8.9            |
-| settle    | three corners                | 1.9 to 2.0      | 5.8            |
+| mash_sine | tt                           | 42.9            | 42.9           |
+| mash_dc   | tt, ss_cold, ff_hot          | 17.2 to 22.9    | 59.7           |
+| pole1     | three corners and 8 samples  | 9.2 to 10.5     | 109.7          |
+| pole2     | three corners                | 9.8 to 10.1     | 29.8           |
+| noise     | three corners at 85 °C       | 0.6 to 7.4      | 8.7            |
+| stability | three corners                | 2.2 to 3.3      | 7.8            |
+| settle    | three corners                | 1.7 to 1.8      | 5.2            |
 | startup   | three corners                | under 0.1       | 0.1            |
 
 ### 2.3 CI time
 
-The clean-clone `.ci/run` of commit 1c360e7, with an empty HOME, took
-66 min 38 s of wall time on 8 cores and 284.5 min of user CPU time, and
+The clean-clone `.ci/run` of commit 7b3220e, with an empty HOME, took
+61 min 8 s of wall time on 8 cores and 263.3 min of user CPU time, and
 ended in SIGNOFF OPEN with 178 tests passed. The sign-off's spec check took
-3970 s of it, because mash_sine started only after 19 minutes, when the
-pole benches had left cores free. On 2 cores the same run would need about
-145 minutes, beyond CI's two hours, so the pole benches must become cheaper
-before the project moves to a smaller machine (design review, LR-9).
+3637 s of it, because mash_sine started only after 18 minutes, when the
+pole benches had left cores free. An earlier clean-clone run of commit
+1c360e7 gave the same figures in 66 min 38 s. On 2 cores the run would need
+about 135 minutes, beyond CI's two hours, so the pole benches must become
+cheaper before the project moves to a smaller machine (design review,
+LR-9).
 
 ## 3 Use
 
@@ -155,8 +157,8 @@ Two make targets run outside CI and their results are recorded here and in
 the design review. `make chunk_check` compares a 64-cycle modulator run at
 tt with the same run split into two chunks. `make alt_y1` drives int2 with a
 forced y1 pattern and shows which pairing of y1 and V1 its step follows.
-On commit 1c360e7 at tt it fitted int2's step with 0.19 mV rms for the
-designed pairing and 59.6 mV for the pairing one cycle off, with gains of
+On commit 1c360e7 at tt, whose circuits are those of commit 7b3220e, it
+fitted int2's step with 0.19 mV rms for the designed pairing and 59.6 mV for the pairing one cycle off, with gains of
 0.166 on y1 Vref and -0.501 on V1 against 1/6 and -1/2.
 
 ## 4 Repository
