@@ -158,8 +158,9 @@ the design review. `make chunk_check` compares a 64-cycle modulator run at
 tt with the same run split into two chunks. `make alt_y1` drives int2 with a
 forced y1 pattern and shows which pairing of y1 and V1 its step follows.
 On commit 1c360e7 at tt, whose circuits are those of commit 7b3220e, it
-fitted int2's step with 0.19 mV rms for the designed pairing and 59.6 mV for the pairing one cycle off, with gains of
-0.166 on y1 Vref and -0.501 on V1 against 1/6 and -1/2.
+fitted int2's step with 0.19 mV rms for the designed pairing and 59.6 mV
+for the pairing one cycle off, with gains of 0.166 on y1 Vref and -0.501
+on V1 against 1/6 and -1/2.
 
 ## 4 Repository
 
