@@ -18,7 +18,14 @@ all: netlists
 # ----------------------------------------------------------------------------
 # Leaf cells
 # ----------------------------------------------------------------------------
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/nyala_int1_core_schematic.sp
+
+# The first integrator's core under a name of its own, for the benches that
+# need its schematic nodes while sign-off simulates the drawn core
+build/nyala_int1_core_schematic.sp: netlist/nyala_int1_core.sp | build
+	sed -e 's/^\.subckt nyala_int1_core /.subckt nyala_int1_core_schematic /' \
+	    -e 's/^\.ends nyala_int1_core$$/.ends nyala_int1_core_schematic/' $< >$@
+	@grep -q '^\.subckt nyala_int1_core_schematic ' $@ || { echo "no renamed core in $@"; exit 1; }
 
 # xschem needs a writable ~/.xschem, and undo in memory when several start at once
 build/%.spice: cells/%.sch | build

@@ -69,7 +69,7 @@ xint2 v1p v1n outp outn vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
 + e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn vbp vbpc vbnc vbn vdd 0 nyala_int2
 xlatch outp outn s2 q qb vdd 0 nyala_latch
 
-.ic v(xint2.xota.cmfb)=0.35 v(outp)=0.55 v(outn)=0.55 v(xint2.bp)=0.3 v(xint2.bn)=0.3
+.ic v(xint2.xota.cmfb)=0.24 v(outp)=0.55 v(outn)=0.55 v(xint2.bp)=0.3 v(xint2.bn)=0.3
 + v(xint2.ap)=0.3 v(xint2.an)=0.3
 
 .control

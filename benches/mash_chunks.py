@@ -366,6 +366,16 @@ def ic_lines(voltages, fixed, per_line=4):
 # Decks
 # ----------------------------------------------------------------------------
 
+def assemblies(netlist):
+    """The hand-written netlists that the cell netlist does not already hold.
+    Sign-off puts the drawn core's extracted netlist among the cells, and
+    that one must stand, so the schematic's copy is left out."""
+    text = Path(netlist).read_text(errors="replace")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text,
+                                                   re.IGNORECASE | re.MULTILINE)}
+    return [path for path in NETLISTS if path.stem.lower() not in defined]
+
+
 def header_has_gear(header_path):
     text = Path(header_path).read_text(errors="replace")
     return re.search(r"^\s*\.options?\b.*\bmethod\s*=\s*gear\b", text,
@@ -383,7 +393,7 @@ def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
         f".include {netlist}",
         "* clock delay that continues the unsplit clock at this chunk's start",
         f".param tclk={number(clock_delay(chunk.start, tper))}",
-        *[f".include {path}" for path in NETLISTS],
+        *[f".include {path}" for path in assemblies(netlist)],
         f".include {SOURCES}",
         f".options {options}",
         "",

@@ -30,8 +30,9 @@ xcy1 y1 0 cparasitic c=10f
 xcy2 y2 0 cparasitic c=10f
 
 * start at t = 0; later chunks follow with an .ic of every node, which
-* overrides these
-.ic v(xmash.xint1.xota.cmfb)=0.35 v(xmash.xint2.xota.cmfb)=0.35
+* overrides these. The first integrator's CMFB node is named once as in the
+* schematic and once as in the extracted core, and ngspice ignores the other.
+.ic v(xmash.xint1.xota.cmfb)=0.24 v(xmash.xint1.xota_cmfb)=0.24 v(xmash.xint2.xota.cmfb)=0.24
 + v(xmash.v1p)=0.55 v(xmash.v1n)=0.55 v(xmash.v2p)=0.55 v(xmash.v2n)=0.55
 + v(xmash.xint1.bp)=0.3 v(xmash.xint1.bn)=0.3 v(xmash.xint1.ap)=0.3 v(xmash.xint1.an)=0.3
 + v(xmash.xint2.bp)=0.3 v(xmash.xint2.bn)=0.3 v(xmash.xint2.ap)=0.3 v(xmash.xint2.an)=0.3

@@ -2,7 +2,8 @@
 * ----------------------------------------------------------------------------
 * noise.sp  first integrator noise, frozen phases
 * ----------------------------------------------------------------------------
-.include $ROOT/netlist/nyala_int1_core.sp
+.include $ROOT/build/nyala_int1_core_schematic.sp
+.include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
 .options reltol=1e-4 num_threads=1
 
@@ -28,9 +29,13 @@ xsel1n ylo yhi p1d p1db d1np d1nn vdd 0 nyala_dacsel
 * Integrator and its next stage
 * ----------------------------------------------------------------------------
 xint1 inp inn outp outn vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
-+ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core
-xloadp outp vcmx cap_cmim w=25u l=25u
-xloadn outn vcmx cap_cmim w=25u l=25u
++ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core_schematic
+
+* int2's V1 input with its summing and OTA input nodes held at vcmx
+xload outp outn vcmx vcmx vcmx vcmx vcm vcmx p1 p1d p1db p2 p2d p2db vdd 0
++ nyala_int2_input
+xwoutp outp 0 cparasitic c=60f
+xwoutn outn 0 cparasitic c=60f
 
 * ----------------------------------------------------------------------------
 * DC replicas of the loop capacitors
@@ -66,8 +71,11 @@ vrep_c1n  nrep_c1n  outn       0
 * ----------------------------------------------------------------------------
 * Unloaded controlled sources form the differential voltages across Cs, Cc
 * and Cf, because .noise takes a single node pair as its output. They read
-* the inner plate of cap_cmim, behind its 55 mohm series resistor, whose
-* white noise would otherwise keep the spectra from converging.
+* the mean of the inner plates of a capacitor's cap_cmim units, behind their
+* 55 mohm series resistors, whose white noise would otherwise keep the
+* spectra from converging. The mean drops the currents that this noise
+* drives round the parallel units. Cs has its top plate on csp2, the others
+* on the OTA or summing node side.
 *
 * Referral to the input, per held state:
 * pcs  Cs samples the input in phase 1, so its charge noise is input noise
@@ -79,16 +87,16 @@ vrep_c1n  nrep_c1n  outn       0
 * pcf  The charge on Cf after phase 2 steps by g1 = 1/3 per volt of input,
 *      so its noise divides by g1. The noise left on node b is not
 *      integrated and stays out.
-ecsp pcs_half 0        xint1.xcsp.1 xint1.csp2   1
-ecsn pcs      pcs_half xint1.csn2   xint1.xcsn.1 1
-eccp pcc_half 0        xint1.xccp.1 xint1.ccp    1
-eccn pcc      pcc_half xint1.ccn    xint1.xccn.1 1
-ep1p pp1_half pcs      xint1.ccp    xint1.xccp.1 1
-ep1n pp1      pp1_half xint1.xccn.1 xint1.ccn    1
-ecfp pcf_half 0        outp         xint1.xcfp.1 1
-ecfn pcf      pcf_half xint1.xcfn.1 outn         1
+bcsp pcs_half 0        v = v(xint1.csp1) - (v(xint1.xcsp_1.1)+v(xint1.xcsp_2.1)+v(xint1.xcsp_3.1)+v(xint1.xcsp_4.1))/4
+bcsn pcs      pcs_half v = (v(xint1.xcsn_1.1)+v(xint1.xcsn_2.1)+v(xint1.xcsn_3.1)+v(xint1.xcsn_4.1))/4 - v(xint1.csn1)
+bccp pcc_half 0        v = (v(xint1.xccp_1.1)+v(xint1.xccp_2.1)+v(xint1.xccp_3.1)+v(xint1.xccp_4.1))/4 - v(xint1.ccp)
+bccn pcc      pcc_half v = v(xint1.ccn) - (v(xint1.xccn_1.1)+v(xint1.xccn_2.1)+v(xint1.xccn_3.1)+v(xint1.xccn_4.1))/4
+bp1p pp1_half pcs      v = v(xint1.ccp) - (v(xint1.xccp_1.1)+v(xint1.xccp_2.1)+v(xint1.xccp_3.1)+v(xint1.xccp_4.1))/4
+bp1n pp1      pp1_half v = (v(xint1.xccn_1.1)+v(xint1.xccn_2.1)+v(xint1.xccn_3.1)+v(xint1.xccn_4.1))/4 - v(xint1.ccn)
+bcfp pcf_half 0        v = v(outp) - (v(xint1.xcfp_1.1)+v(xint1.xcfp_2.1)+v(xint1.xcfp_3.1)+v(xint1.xcfp_4.1)+v(xint1.xcfp_5.1)+v(xint1.xcfp_6.1)+v(xint1.xcfp_7.1)+v(xint1.xcfp_8.1)+v(xint1.xcfp_9.1)+v(xint1.xcfp_10.1)+v(xint1.xcfp_11.1)+v(xint1.xcfp_12.1))/12
+bcfn pcf      pcf_half v = (v(xint1.xcfn_1.1)+v(xint1.xcfn_2.1)+v(xint1.xcfn_3.1)+v(xint1.xcfn_4.1)+v(xint1.xcfn_5.1)+v(xint1.xcfn_6.1)+v(xint1.xcfn_7.1)+v(xint1.xcfn_8.1)+v(xint1.xcfn_9.1)+v(xint1.xcfn_10.1)+v(xint1.xcfn_11.1)+v(xint1.xcfn_12.1))/12 - v(outn)
 
-.ic v(xint1.xota.cmfb)=0.35 v(outp)=0.55 v(outn)=0.55 v(xint1.bp)=0.3 v(xint1.bn)=0.3
+.ic v(xint1.xota.cmfb)=0.24 v(outp)=0.55 v(outn)=0.55 v(xint1.bp)=0.3 v(xint1.bn)=0.3
 + v(xint1.ap)=0.3 v(xint1.an)=0.3
 
 .control

@@ -4,17 +4,18 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
-.options reltol=1e-4 chgtol=1e-18 rshunt=1e12 num_threads=1
+.options reltol=1e-4 chgtol=1e-18 rshunt=1e12 method=trap num_threads=1
 
 * ----------------------------------------------------------------------------
 * Input schedule
 * ----------------------------------------------------------------------------
 * y1 = y2 = 1, so the DAC steps cancel and the held V1 alone is integrated
-* with a gain of -1/2. Ramp up, hold at zero, ramp down, hold at zero. The
-* post script fits the two holds (cycles 20-39 and 75-94).
-.param step=0.0227
-vid vid 0 pwl(0 {-step} {15*tper} {-step} {15*tper+5n} 0
-+ {40*tper} 0 {40*tper+5n} {step} {70*tper} {step} {70*tper+5n} 0)
+* with a gain of -1/2. Five cycles of V1 ramp the output to +0.17 V, the
+* swing end, ten cycles of -V1 take it to -0.17 V, and V1 = 0 holds it.
+* The post script fits the two holds (cycles 9-27 and 42-61).
+.param step=0.068
+vid vid 0 pwl(0 {-step} {5*tper} {-step} {5*tper+5n} 0
++ {28*tper} 0 {28*tper+5n} {step} {38*tper} {step} {38*tper+5n} 0)
 ev1p v1p0 vcm0 vid 0 0.5
 ev1n v1n0 vcm0 vid 0 -0.5
 rv1p v1p0 v1p 1k
@@ -37,18 +38,45 @@ xint2 v1p v1n outp outn vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
 + e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn vbp vbpc vbnc vbn vdd 0 nyala_int2
 xlatch outp outn s2 q qb vdd 0 nyala_latch
 
-.ic v(xint2.xota.cmfb)=0.35 v(outp)=0.55 v(outn)=0.55 v(xint2.bp)=0.3 v(xint2.bn)=0.3
+* wires of the modulator
+xwoutp outp 0 cparasitic c=40f
+xwoutn outn 0 cparasitic c=40f
+xwp1   p1   0 cparasitic c=80f
+xwp2   p2   0 cparasitic c=80f
+xwp1d  p1d  0 cparasitic c=60f
+xwp2d  p2d  0 cparasitic c=60f
+
+.ic v(xint2.xota.cmfb)=0.24 v(outp)=0.55 v(outn)=0.55 v(xint2.bp)=0.3 v(xint2.bn)=0.3
 + v(xint2.ap)=0.3 v(xint2.an)=0.3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* 95 periods and a half
-tran 20n 93.26171875u
+save v(outp) v(outn) v(p1) v(p2)
++ @n.xint2.xota.xm4.nsg13_lv_nmos[vds] @n.xint2.xota.xm4.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm5.nsg13_lv_nmos[vds] @n.xint2.xota.xm5.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm6.nsg13_lv_nmos[vds] @n.xint2.xota.xm6.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm7.nsg13_lv_nmos[vds] @n.xint2.xota.xm7.nsg13_lv_nmos[vdss]
++ @n.xint2.xota.xm8.nsg13_lv_pmos[vds] @n.xint2.xota.xm8.nsg13_lv_pmos[vdss]
++ @n.xint2.xota.xm9.nsg13_lv_pmos[vds] @n.xint2.xota.xm9.nsg13_lv_pmos[vdss]
++ @n.xint2.xota.xm10.nsg13_lv_pmos[vds] @n.xint2.xota.xm10.nsg13_lv_pmos[vdss]
++ @n.xint2.xota.xm11.nsg13_lv_pmos[vds] @n.xint2.xota.xm11.nsg13_lv_pmos[vdss]
+* 62 periods
+tran 20n 60.546875u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p1)
-wrdata pole.txt vod vocm phase_end
+let predict_end = v(p2)
+let m4 = abs(@n.xint2.xota.xm4.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm4.nsg13_lv_nmos[vdss])
+let m5 = abs(@n.xint2.xota.xm5.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm5.nsg13_lv_nmos[vdss])
+let m6 = abs(@n.xint2.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm6.nsg13_lv_nmos[vdss])
+let m7 = abs(@n.xint2.xota.xm7.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm7.nsg13_lv_nmos[vdss])
+let m8 = abs(@n.xint2.xota.xm8.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm8.nsg13_lv_pmos[vdss])
+let m9 = abs(@n.xint2.xota.xm9.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm9.nsg13_lv_pmos[vdss])
+let m10 = abs(@n.xint2.xota.xm10.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm10.nsg13_lv_pmos[vdss])
+let m11 = abs(@n.xint2.xota.xm11.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm11.nsg13_lv_pmos[vdss])
+wrdata pole.txt vod vocm phase_end predict_end
+wrdata stack.txt m4 m5 m6 m7 m8 m9 m10 m11 phase_end
 .endc
 .end

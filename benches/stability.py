@@ -92,11 +92,13 @@ xsel4p yhi ylo {p1d} {p1db} e2pp e2pn vdd 0 nyala_dacsel
 xsel4n ylo yhi {p1d} {p1db} e2np e2nn vdd 0 nyala_dacsel
 """
 
-# int2 samples V1 on 0.75 pF and its predictor on 0.19 pF
+# int2's switched V1 input with its summing and OTA input nodes held at vcmx
 INT1_LOAD = """
 xlatch1 {outp} {outn} {strobe} y1q y1qb vdd 0 nyala_latch
-xload1p {outp} vcmx cap_cmim w=25u l=25u
-xload1n {outn} vcmx cap_cmim w=25u l=25u
+xload1 {outp} {outn} vcmx vcmx vcmx vcmx vcm vcmx {p1} {p1d} {p1db} {p2} {p2d} {p2db} vdd 0
++ nyala_int2_input
+xwire1p {outp} 0 cparasitic c=60f
+xwire1n {outn} 0 cparasitic c=60f
 """
 
 INT2_LOAD = """
@@ -140,8 +142,9 @@ def run(deck_path, require_op=False):
 def transient_deck(max_step):
     nodes = " ".join(f"v({node})" for node in post.TRANSIENT_NODES)
     stop = (CYCLES + 0.75) * post.PERIOD
+    # the schematic core, whose nets the frozen-phase probes take by name
     return (head("stability: settled transient, held inputs",
-                 [ROOT / "netlist/nyala_int1_core.sp", ROOT / "netlist/nyala_int2.sp",
+                 [ROOT / "build/nyala_int1_core_schematic.sp", ROOT / "netlist/nyala_int2.sp",
                   ROOT / "benches/common_sources.inc"])
             + ".options rshunt=1e12\n"
             + HELD_INPUTS
@@ -149,16 +152,16 @@ def transient_deck(max_step):
             + """
 * integrators and their loads
 xint1 inp inn o1p o1n vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
-+ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core
++ d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd 0 nyala_int1_core_schematic
 xint2 v1p v1n o2p o2n vrefp vrefn vcm vcmx p1 p1b p1d p1db p2 p2b p2d p2db
 + e1pp e1pn e1np e1nn e2pp e2pn e2np e2nn vbp vbpc vbnc vbn vdd 0 nyala_int2
 """
-            + INT1_LOAD.format(outp="o1p", outn="o1n", strobe="s1")
+            + INT1_LOAD.format(outp="o1p", outn="o1n", strobe="s1", **{net: net for net in PHASES})
             + INT2_LOAD.format(outp="o2p", outn="o2n", strobe="s2")
             + """
-.ic v(xint1.xota.cmfb)=0.35 v(o1p)=0.55 v(o1n)=0.55 v(xint1.ap)=0.3 v(xint1.an)=0.3
+.ic v(xint1.xota.cmfb)=0.24 v(o1p)=0.55 v(o1n)=0.55 v(xint1.ap)=0.3 v(xint1.an)=0.3
 + v(xint1.bp)=0.3 v(xint1.bn)=0.3
-+ v(xint2.xota.cmfb)=0.35 v(o2p)=0.55 v(o2n)=0.55 v(xint2.ap)=0.3 v(xint2.an)=0.3
++ v(xint2.xota.cmfb)=0.24 v(o2p)=0.55 v(o2n)=0.55 v(xint2.ap)=0.3 v(xint2.an)=0.3
 + v(xint2.bp)=0.3 v(xint2.bn)=0.3
 
 .control
@@ -203,7 +206,7 @@ def frozen_circuit(state, point, probe_file, references=("vrefp", "vrefn"), titl
             + "\n* integrator with static phases\n"
             + f"xint {inputs} outp outn {' '.join(references)} vcm vcmx {phases}\n"
             + f"+ {selects} vbp vbpc vbnc vbn vdd 0 {cell}\n"
-            + load.format(outp="outp", outn="outn", strobe=strobe))
+            + load.format(outp="outp", outn="outn", strobe=strobe, **levels))
 
 
 def write_probe(state, point, path, series=f"l {probe.BATTERY_HENRIES:g}"):
@@ -218,6 +221,8 @@ def write_probe(state, point, path, series=f"l {probe.BATTERY_HENRIES:g}"):
                                ("nyala_ota", "nyala_ota_probe"))
     integrator = probe.with_batteries(
         integrator, post.INTEGRATOR_BATTERIES[state.role], point, series)
+    if state.integrator == "int2":
+        integrator += probe.find_subckt(source, "nyala_int2_input")
 
     path.write_text("\n".join(ota_lines + integrator) + "\n")
     return path, core

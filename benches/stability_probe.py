@@ -144,9 +144,12 @@ def probe_ota(lines, name="nyala_ota_probe"):
 # ----------------------------------------------------------------------------
 
 def instance_nets(lines, instance):
+    """Nets of a capacitor, or of its first unit where it is drawn as units
+    (xcfp_1 for xcfp), which share both nets."""
+    names = (instance.lower(), instance.lower() + "_1")
     for line in lines[1:-1]:
         tokens = line.split()
-        if tokens[0].lower() == instance.lower():
+        if tokens[0].lower() in names:
             return tokens[1], tokens[2]
     raise NetlistError(f"{lines[0].split()[1]}: no instance {instance}")
 

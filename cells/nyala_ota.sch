@@ -8,7 +8,7 @@ T {------------------------------------------------------------
 nyala_ota.sch  folded cascode OTA with switched-capacitor CMFB
 ------------------------------------------------------------} -400 -820 0 0 0.3 0.3 {}
 T {Output on one side falls as the input on the same side rises.} -400 -720 0 0 0.25 0.25 {}
-T {Units: NMOS 4u/2u and PMOS 12u/2u at the bias current density.} -400 -695 0 0 0.25 0.25 {}
+T {Units: NMOS 24u/2u and PMOS 48u/2u, equal to the bias cell's, so that vbn centres the output.} -400 -695 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -640 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -620 0 0 {name=p2 lab=inn}
 C {iopin.sym} -400 -600 0 0 {name=p3 lab=outp}
@@ -26,7 +26,7 @@ C {iopin.sym} -400 -380 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -400 -360 0 0 {name=p15 lab=vss}
 
 T {tail: 8 units, 40 uA} 40 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=2u w=96u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=M1 l=2u w=384u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1s lab=vdd}
 C {lab_pin.sym} -20 -600 0 0 {name=l1g lab=vbp}
 C {lab_pin.sym} 20 -570 0 1 {name=l1d lab=tail}
@@ -44,67 +44,77 @@ C {lab_pin.sym} 280 -500 0 0 {name=l3g lab=inn}
 C {lab_pin.sym} 320 -470 0 1 {name=l3d lab=foldn}
 C {lab_pin.sym} 320 -500 0 1 {name=l3b lab=tail}
 
-T {folding sinks: 7 units each, 35 uA, long for output resistance} 140 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=M4 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {folding sinks: 7 units each, 35 uA, wide for a low Vdsat at ff and 85 C.\nOnly 2 units take the CMFB gate, so that the sense caps outweigh its gate load.} 140 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=M4 l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -90 0 1 {name=l4d lab=foldp}
 C {lab_pin.sym} 80 -60 0 0 {name=l4g lab=cmfb}
 C {lab_pin.sym} 120 -30 0 1 {name=l4s lab=vss}
 C {lab_pin.sym} 120 -60 0 1 {name=l4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M5 l=2u w=28u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -60 0 0 {name=M5 l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=l5d lab=foldn}
 C {lab_pin.sym} 280 -60 0 0 {name=l5g lab=cmfb}
 C {lab_pin.sym} 320 -30 0 1 {name=l5s lab=vss}
 C {lab_pin.sym} 320 -60 0 1 {name=l5b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=M24 l=2u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 10 0 1 {name=l24d lab=foldp}
+C {lab_pin.sym} 80 40 0 0 {name=l24g lab=vbn}
+C {lab_pin.sym} 120 70 0 1 {name=l24s lab=vss}
+C {lab_pin.sym} 120 40 0 1 {name=l24b lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 40 0 0 {name=M25 l=2u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 10 0 1 {name=l25d lab=foldn}
+C {lab_pin.sym} 280 40 0 0 {name=l25g lab=vbn}
+C {lab_pin.sym} 320 70 0 1 {name=l25s lab=vss}
+C {lab_pin.sym} 320 40 0 1 {name=l25b lab=vss}
 
-T {NMOS cascodes: 3 units, 15 uA, L = 1u for gm ro} 140 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=M6 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascodes: 15 uA, near weak inversion for the low output end} 140 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -180 0 0 {name=M6 l=1u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -210 0 1 {name=l6d lab=outp}
 C {lab_pin.sym} 80 -180 0 0 {name=l6g lab=vbnc}
 C {lab_pin.sym} 120 -150 0 1 {name=l6s lab=foldp}
 C {lab_pin.sym} 120 -180 0 1 {name=l6b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -180 0 0 {name=M7 l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -180 0 0 {name=M7 l=1u w=192u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -210 0 1 {name=l7d lab=outn}
 C {lab_pin.sym} 280 -180 0 0 {name=l7g lab=vbnc}
 C {lab_pin.sym} 320 -150 0 1 {name=l7s lab=foldn}
 C {lab_pin.sym} 320 -180 0 1 {name=l7b lab=vss}
 
-T {PMOS cascodes: 3 units} 540 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M8 l=1u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascodes: 15 uA, wide for the high output end at 1.08 V} 540 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -300 0 0 {name=M8 l=1u w=288u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l8s lab=srcp}
 C {lab_pin.sym} 480 -300 0 0 {name=l8g lab=vbpc}
 C {lab_pin.sym} 520 -270 0 1 {name=l8d lab=outp}
 C {lab_pin.sym} 520 -300 0 1 {name=l8b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M9 l=1u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M9 l=1u w=288u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l9s lab=srcn}
 C {lab_pin.sym} 680 -300 0 0 {name=l9g lab=vbpc}
 C {lab_pin.sym} 720 -270 0 1 {name=l9d lab=outn}
 C {lab_pin.sym} 720 -300 0 1 {name=l9b lab=vdd}
 
 T {PMOS sources: 3 units, 15 uA} 540 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M10 l=2u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -420 0 0 {name=M10 l=2u w=144u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -450 0 1 {name=l10s lab=vdd}
 C {lab_pin.sym} 480 -420 0 0 {name=l10g lab=vbp}
 C {lab_pin.sym} 520 -390 0 1 {name=l10d lab=srcp}
 C {lab_pin.sym} 520 -420 0 1 {name=l10b lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -420 0 0 {name=M11 l=2u w=36u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -420 0 0 {name=M11 l=2u w=144u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -450 0 1 {name=l11s lab=vdd}
 C {lab_pin.sym} 680 -420 0 0 {name=l11g lab=vbp}
 C {lab_pin.sym} 720 -390 0 1 {name=l11d lab=srcn}
 C {lab_pin.sym} 720 -420 0 1 {name=l11b lab=vdd}
 
-T {CMFB: 150 fF sense caps, 37.5 fF refresh caps, a quarter to keep the CM step small} 900 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -560 0 0 {name=C1 model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 -590 0 0 {name=lc1a lab=outp}
-C {lab_pin.sym} 900 -530 0 0 {name=lc1b lab=cmfb}
-C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C2 model=cap_cmim w=10.0e-6 l=10.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -590 0 0 {name=lc2a lab=outn}
-C {lab_pin.sym} 1000 -530 0 0 {name=lc2b lab=cmfb}
-C {sg13g2_pr/cap_cmim.sym} 1100 -560 0 0 {name=C3 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -590 0 0 {name=lc3a lab=tp}
-C {lab_pin.sym} 1100 -530 0 0 {name=lc3b lab=bp}
-C {sg13g2_pr/cap_cmim.sym} 1200 -560 0 0 {name=C4 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -590 0 0 {name=lc4a lab=tn}
-C {lab_pin.sym} 1200 -530 0 0 {name=lc4b lab=bn}
+T {CMFB: 0.4 pF sense caps, 0.2 pF refresh caps, so that a start-up error\nshrinks by a third each cycle.\nTop plates on the gate side.} 900 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -560 0 0 {name=C1 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -590 0 0 {name=lc1a lab=cmfb}
+C {lab_pin.sym} 900 -530 0 0 {name=lc1b lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1000 -560 0 0 {name=C2 model=cap_cmim w=16.33e-6 l=16.33e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -590 0 0 {name=lc2a lab=cmfb}
+C {lab_pin.sym} 1000 -530 0 0 {name=lc2b lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 1100 -560 0 0 {name=C3 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 -590 0 0 {name=lc3a lab=bp}
+C {lab_pin.sym} 1100 -530 0 0 {name=lc3b lab=tp}
+C {sg13g2_pr/cap_cmim.sym} 1200 -560 0 0 {name=C4 model=cap_cmim w=11.55e-6 l=11.55e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -590 0 0 {name=lc4a lab=bn}
+C {lab_pin.sym} 1200 -530 0 0 {name=lc4b lab=tn}
 
 T {refresh to vcm and vbn in p1: small switches, the caps are tiny} 900 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -169,3 +179,29 @@ C {lab_pin.sym} 1420 -230 0 1 {name=l23d lab=bn}
 C {lab_pin.sym} 1380 -200 0 0 {name=l23g lab=p2}
 C {lab_pin.sym} 1420 -170 0 1 {name=l23s lab=cmfb}
 C {lab_pin.sym} 1420 -200 0 1 {name=l23b lab=vss}
+
+T {Estimated wire loads} 1600 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 -560 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1600 -590 0 0 {name=lw1a lab=tail}
+C {lab_pin.sym} 1600 -530 0 0 {name=lw1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 -560 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1700 -590 0 0 {name=lw2a lab=foldp}
+C {lab_pin.sym} 1700 -530 0 0 {name=lw2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 -560 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1800 -590 0 0 {name=lw3a lab=foldn}
+C {lab_pin.sym} 1800 -530 0 0 {name=lw3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 -560 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1900 -590 0 0 {name=lw4a lab=srcp}
+C {lab_pin.sym} 1900 -530 0 0 {name=lw4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 -560 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 -590 0 0 {name=lw5a lab=srcn}
+C {lab_pin.sym} 2000 -530 0 0 {name=lw5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 -560 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 2100 -590 0 0 {name=lw6a lab=cmfb}
+C {lab_pin.sym} 2100 -530 0 0 {name=lw6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1600 -430 0 0 {name=lw7a lab=outp}
+C {lab_pin.sym} 1600 -370 0 0 {name=lw7b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1700 -430 0 0 {name=lw8a lab=outn}
+C {lab_pin.sym} 1700 -370 0 0 {name=lw8b lab=vss}

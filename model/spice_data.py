@@ -128,9 +128,12 @@ def read_wrdata(path, columns):
                                      np.repeat(table[:, :1], width // 2, axis=1)):
         raise SpiceDataError(f"{path}: scale columns differ between vectors")
 
-    data = {"scale": table[:, 0].copy()}
+    # A breakpoint can be printed twice at the file's precision: keep the first.
+    keep = np.ones(len(table), dtype=bool)
+    keep[1:] = table[1:, 0] != table[:-1, 0]
+    data = {"scale": table[keep, 0].copy()}
     for name, index in zip(columns, picked):
-        data[name] = values[:, index].copy()
+        data[name] = values[keep, index].copy()
     return data
 
 

@@ -300,12 +300,18 @@ def test_ngspice_sources_of_a_chunk_continue_the_unsplit_ones(tmp_path, start):
 # Decks
 # ----------------------------------------------------------------------------
 
+def cells_file(folder):
+    path = folder / "cells.spice"
+    path.write_text("* cells\n")
+    return str(path)
+
+
 def test_chunk_deck_restarts_without_uic(tmp_path):
     header = tmp_path / "hdr.inc"
     header.write_text(".option seed=1 method=gear\n")
     chunk = chunks.Chunk(1, 32.25, 64.25)
     ic = chunks.ic_lines({"xmash.v1p": 0.5}, set())
-    deck = chunks.chunk_deck("t", chunk, TPER, mash_dc.input_lines, header, "cells.spice",
+    deck = chunks.chunk_deck("t", chunk, TPER, mash_dc.input_lines, header, cells_file(tmp_path),
                              "40n", ic, chunks.header_has_gear(header))
     assert "uic" not in deck.lower()
     assert ".ic v(xmash.v1p)=0.5" in deck
@@ -323,7 +329,7 @@ def test_chunk_deck_adds_gear_when_the_header_lacks_it(tmp_path):
     header.write_text(".option seed=1\n.temp 27\n")
     assert not chunks.header_has_gear(header)
     deck = chunks.chunk_deck("t", chunks.Chunk(0, 0.0, 32.25), TPER, mash_dc.input_lines,
-                             header, "cells.spice", "40n", (), False)
+                             header, cells_file(tmp_path), "40n", (), False)
     assert "rshunt=1e12 num_threads=1 method=gear" in deck
     assert ".ic" not in deck.split("mash_sources.inc")[1]
 
@@ -367,7 +373,7 @@ def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch):
     header.write_text(".option method=gear\n")
     run, runs = stand_in(failures=2)
     monkeypatch.setattr(chunks, "run_ngspice", run)
-    env = {"header": str(header), "netlist": "cells.spice", "dir": tmp_path / "run"}
+    env = {"header": str(header), "netlist": cells_file(tmp_path), "dir": tmp_path / "run"}
     data, reruns = chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
     assert reruns == 4
     assert [step for _, (_, step) in runs] == ["40n", "20n", "13n"] * 2
@@ -386,7 +392,7 @@ def test_a_chunk_that_always_fails_names_itself_and_its_step(tmp_path, monkeypat
     header.write_text(".option method=gear\n")
     run, runs = stand_in(failures=99)
     monkeypatch.setattr(chunks, "run_ngspice", run)
-    env = {"header": str(header), "netlist": "cells.spice", "dir": tmp_path / "run"}
+    env = {"header": str(header), "netlist": cells_file(tmp_path), "dir": tmp_path / "run"}
     with pytest.raises(chunks.ChunkError) as error:
         chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
     assert [step for _, (_, step) in runs] == ["40n", "20n", "13n", "7n", "10n"]
@@ -410,7 +416,7 @@ def test_a_chunk_that_stops_twice_is_split_before_the_stop(tmp_path, monkeypatch
         return None
 
     monkeypatch.setattr(chunks, "run_ngspice", run)
-    env = {"header": str(header), "netlist": "cells.spice", "dir": tmp_path / "run"}
+    env = {"header": str(header), "netlist": cells_file(tmp_path), "dir": tmp_path / "run"}
     data, reruns = chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
     assert reruns == 2
     titles = [title for title, _ in runs]
@@ -427,3 +433,21 @@ def test_split_point():
     assert chunks.split_point(32.25, 64.25, None) is None
     assert chunks.stop_time("Timestep too small; time = 2.31958e-05, timestep") == 2.31958e-05
     assert chunks.stop_time("ngspice exit status 1") is None
+
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+def test_assemblies_leave_out_a_core_the_cells_hold(tmp_path):
+    cells = tmp_path / cells_file(tmp_path)
+    cells.write_text(".subckt nyala_ota a b\n.ends\n")
+    assert [path.stem for path in chunks.assemblies(cells)] == [
+        "nyala_int1_core", "nyala_int2", "nyala_mash"]
+    cells.write_text(".subckt nyala_ota a b\n.ends\n.SUBCKT Nyala_Int1_Core a b\n.ends\n")
+    assert [path.stem for path in chunks.assemblies(cells)] == ["nyala_int2", "nyala_mash"]
+
+
+def test_assemblies_need_the_cell_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        chunks.assemblies(tmp_path / "none.spice")

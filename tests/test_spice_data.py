@@ -30,6 +30,18 @@ def test_single_scale_with_names(tmp_path):
     assert np.array_equal(data["V(OUT1)"], [0.10, 0.20])
 
 
+def test_repeated_time_point_keeps_the_first(tmp_path):
+    path = write(tmp_path,
+                 "time a\n"
+                 "0.0   0.1\n"
+                 "1e-9  0.2\n"
+                 "1e-9  0.3\n"
+                 "2e-9  0.4\n")
+    data = read_wrdata(path, ["a"])
+    assert np.array_equal(data["scale"], [0.0, 1e-9, 2e-9])
+    assert np.array_equal(data["a"], [0.1, 0.2, 0.4])
+
+
 def test_paired_with_names(tmp_path):
     path = write(tmp_path,
                  "time a time b\n"
