@@ -11,7 +11,7 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists test sim check chunk_check alt_y1 clean
+.PHONY: all netlists layout test sim check chunk_check alt_y1 crossings fault_y1_select clean
 
 all: netlists
 
@@ -20,11 +20,13 @@ all: netlists
 # ----------------------------------------------------------------------------
 netlists: $(NETLISTS) build/nyala_int1_core_schematic.sp
 
-# The first integrator's core under a name of its own, for the benches that
-# need its schematic nodes while sign-off simulates the drawn core
-build/nyala_int1_core_schematic.sp: netlist/nyala_int1_core.sp | build
+# The first integrator's core under a name of its own, with the wire loads of
+# its layout, for the benches that need its schematic nodes while sign-off
+# simulates the drawn core
+build/nyala_int1_core_schematic.sp: netlist/nyala_int1_core.sp netlist/nyala_int1_core_wires.inc | build
 	sed -e 's/^\.subckt nyala_int1_core /.subckt nyala_int1_core_schematic /' \
-	    -e 's/^\.ends nyala_int1_core$$/.ends nyala_int1_core_schematic/' $< >$@
+	    -e '/^\.ends nyala_int1_core$$/{r netlist/nyala_int1_core_wires.inc' -e 'd}' $< >$@
+	echo '.ends nyala_int1_core_schematic' >>$@
 	@grep -q '^\.subckt nyala_int1_core_schematic ' $@ || { echo "no renamed core in $@"; exit 1; }
 
 # xschem needs a writable ~/.xschem, and undo in memory when several start at once
@@ -39,6 +41,25 @@ build:
 	mkdir -p build
 
 # ----------------------------------------------------------------------------
+# Layout of the first integrator's core
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/nyala_int1_core.gds doc/nyala_int1_core_layout.png
+
+# Magic ends with status 0 after an uncaught Tcl error, so the script exits
+# on its own errors and the rule also checks that a GDS came out
+build/nyala_int1_core.gds: layout/nyala_int1_core.tcl | build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null \
+	    >build/nyala_int1_core.magic.log 2>&1 \
+	    || { tail -n 20 build/nyala_int1_core.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/nyala_int1_core.magic.log"; exit 1; }
+
+doc/nyala_int1_core_layout.png: build/nyala_int1_core.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: netlists
@@ -47,7 +68,8 @@ test: netlists
 sim: netlists
 	signoff sim signoff/nyala.toml mash_sine --corner tt
 
-check: netlists test
+check: netlists layout test
+	$(PYTHON) layout/rule_check.py build/nyala_int1_core.gds --cell nyala_int1_core
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    echo "== signoff run $$config"; signoff run $$config; done
 
@@ -81,6 +103,23 @@ alt_y1: netlists
 	@if grep -iE 'timestep too small|interrupted|error' $(ALT_Y1)/run.log; then \
 	    echo "ngspice stopped, see $(ALT_Y1)/run.log"; exit 1; fi
 	SIGNOFF_DIR=$(ALT_Y1) $(PYTHON) benches/alt_y1_post.py
+
+# Outside CI: the shortest bench of each block at the crossings of the
+# supply, temperature and passive ranges; the figures land in
+# build/signoff/crossings/report.json
+crossings: netlists
+	signoff run crossings/crossings.toml
+
+# Outside CI: mash_dc at the three corners on a copy whose int2 y1 selects
+# are tied off; transistor_cancellation must fail at each
+FAULT_Y1 := build/fault_y1_select
+
+fault_y1_select:
+	rm -rf $(FAULT_Y1) && mkdir -p $(FAULT_Y1)
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(FAULT_Y1)
+	cd $(FAULT_Y1) && patch -p1 <tests/faults/y1_select_tied_off.patch && $(MAKE) netlists
+	cd $(FAULT_Y1) && for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/nyala.toml mash_dc --corner $$corner --samples 0; done
 
 clean:
 	rm -rf build

@@ -4,6 +4,13 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int1_core.sp
 .include $ROOT/netlist/nyala_int2.sp
+* leaf cells, for the drawn core's own sign-off, which lists the core alone
+.include $ROOT/build/nyala_ota.spice
+.include $ROOT/build/nyala_tgate.spice
+.include $ROOT/build/nyala_bias.spice
+.include $ROOT/build/nyala_clkgen.spice
+.include $ROOT/build/nyala_latch.spice
+.include $ROOT/build/nyala_dacsel.spice
 .include $ROOT/benches/common_sources.inc
 .options reltol=1e-4 chgtol=1e-18 num_threads=1
 

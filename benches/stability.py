@@ -221,8 +221,8 @@ def write_probe(state, point, path, series=f"l {probe.BATTERY_HENRIES:g}"):
                                ("nyala_ota", "nyala_ota_probe"))
     integrator = probe.with_batteries(
         integrator, post.INTEGRATOR_BATTERIES[state.role], point, series)
-    if state.integrator == "int2":
-        integrator += probe.find_subckt(source, "nyala_int2_input")
+    # int2's V1 input: part of int2, and int1's load
+    integrator += probe.find_subckt(ROOT / "netlist/nyala_int2.sp", "nyala_int2_input")
 
     path.write_text("\n".join(ota_lines + integrator) + "\n")
     return path, core

@@ -269,3 +269,26 @@ T {Each NOR takes the other phase from a slow copy of its delayed complement, so
 T {s1 = NOR(p2d, p1, clkb) and s2 = NOR(p1d, p2, clk). Each strobe is high only in the gap after its integrator's phase, from the delayed phase falling to the next phase rising. It rises after every DAC switch of the ending phase has opened, so a new bit never reaches a closed one, and it falls before the prediction moves the integrator output. The clock input keeps the strobe low in the other gap.} -300 -140 0 0 0.25 0.25 {}
 T {Phase 2 repeats the phase 1 sizes. Every phase and its complement come from one driver pair, and the complement leads by one stage.} -300 -110 0 0 0.25 0.25 {}
 T {Few stages per edge keep the modulator transient cheap, because every stage that switches on its own adds time points.} -300 -80 0 0 0.25 0.25 {}
+
+T {Estimated wire loads} 3000 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 -720 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3000 -750 0 0 {name=lw1a lab=n1}
+C {lab_pin.sym} 3000 -690 0 0 {name=lw1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3100 -720 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3100 -750 0 0 {name=lw2a lab=n2}
+C {lab_pin.sym} 3100 -690 0 0 {name=lw2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3200 -720 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3200 -750 0 0 {name=lw3a lab=fb1}
+C {lab_pin.sym} 3200 -690 0 0 {name=lw3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3300 -720 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3300 -750 0 0 {name=lw4a lab=fb2}
+C {lab_pin.sym} 3300 -690 0 0 {name=lw4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3400 -720 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3400 -750 0 0 {name=lw5a lab=dl1}
+C {lab_pin.sym} 3400 -690 0 0 {name=lw5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3500 -720 0 0 {name=CW6 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3500 -750 0 0 {name=lw6a lab=dl2}
+C {lab_pin.sym} 3500 -690 0 0 {name=lw6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3600 -720 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3600 -750 0 0 {name=lw7a lab=clkb}
+C {lab_pin.sym} 3600 -690 0 0 {name=lw7b lab=vss}

@@ -209,3 +209,29 @@ C {lab_pin.sym} 20 450 0 1 {name=ls4s lab=vdd}
 C {lab_pin.sym} -20 480 0 0 {name=ls4g lab=strobe_b}
 C {lab_pin.sym} 20 510 0 1 {name=ls4d lab=strobe_tail}
 C {lab_pin.sym} 20 480 0 1 {name=ls4b lab=vdd}
+
+T {Estimated wire loads} 2000 -800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 -720 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 -750 0 0 {name=lw1a lab=xa}
+C {lab_pin.sym} 2000 -690 0 0 {name=lw1b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 -720 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2100 -750 0 0 {name=lw2a lab=xb}
+C {lab_pin.sym} 2100 -690 0 0 {name=lw2b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 -720 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2200 -750 0 0 {name=lw3a lab=dp}
+C {lab_pin.sym} 2200 -690 0 0 {name=lw3b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 -720 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2300 -750 0 0 {name=lw4a lab=dn}
+C {lab_pin.sym} 2300 -690 0 0 {name=lw4b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 -720 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2400 -750 0 0 {name=lw5a lab=tail}
+C {lab_pin.sym} 2400 -690 0 0 {name=lw5b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2500 -720 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2500 -750 0 0 {name=lw6a lab=q}
+C {lab_pin.sym} 2500 -690 0 0 {name=lw6b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 -720 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2600 -750 0 0 {name=lw7a lab=qb}
+C {lab_pin.sym} 2600 -690 0 0 {name=lw7b lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 -720 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2700 -750 0 0 {name=lw8a lab=strobe_tail}
+C {lab_pin.sym} 2700 -690 0 0 {name=lw8b lab=vss}

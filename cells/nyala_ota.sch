@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------
 nyala_ota.sch  folded cascode OTA with switched-capacitor CMFB
 ------------------------------------------------------------} -400 -820 0 0 0.3 0.3 {}
-T {Output on one side falls as the input on the same side rises.} -400 -720 0 0 0.25 0.25 {}
+T {Output on one side falls as the input on the same side rises.\nNo wire loads here: the drawn core is extracted, and nyala_int2 adds its own.} -400 -720 0 0 0.25 0.25 {}
 T {Units: NMOS 24u/2u and PMOS 48u/2u, equal to the bias cell's, so that vbn centres the output.} -400 -695 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -640 0 0 {name=p1 lab=inp}
 C {iopin.sym} -400 -620 0 0 {name=p2 lab=inn}
@@ -179,29 +179,3 @@ C {lab_pin.sym} 1420 -230 0 1 {name=l23d lab=bn}
 C {lab_pin.sym} 1380 -200 0 0 {name=l23g lab=p2}
 C {lab_pin.sym} 1420 -170 0 1 {name=l23s lab=cmfb}
 C {lab_pin.sym} 1420 -200 0 1 {name=l23b lab=vss}
-
-T {Estimated wire loads} 1600 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 -560 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1600 -590 0 0 {name=lw1a lab=tail}
-C {lab_pin.sym} 1600 -530 0 0 {name=lw1b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -560 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1700 -590 0 0 {name=lw2a lab=foldp}
-C {lab_pin.sym} 1700 -530 0 0 {name=lw2b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 -560 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1800 -590 0 0 {name=lw3a lab=foldn}
-C {lab_pin.sym} 1800 -530 0 0 {name=lw3b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 -560 0 0 {name=CW4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1900 -590 0 0 {name=lw4a lab=srcp}
-C {lab_pin.sym} 1900 -530 0 0 {name=lw4b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 -560 0 0 {name=CW5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 -590 0 0 {name=lw5a lab=srcn}
-C {lab_pin.sym} 2000 -530 0 0 {name=lw5b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 -560 0 0 {name=CW6 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2100 -590 0 0 {name=lw6a lab=cmfb}
-C {lab_pin.sym} 2100 -530 0 0 {name=lw6b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 -400 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -430 0 0 {name=lw7a lab=outp}
-C {lab_pin.sym} 1600 -370 0 0 {name=lw7b lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 -400 0 0 {name=CW8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1700 -430 0 0 {name=lw8a lab=outn}
-C {lab_pin.sym} 1700 -370 0 0 {name=lw8b lab=vss}

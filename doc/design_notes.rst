@@ -71,15 +71,23 @@ while the block was designed.
    (50 to 44 kohm), after which the smallest saturation margin at ff_hot is
    32 mV.
 
-1.9 Output stack too tall at ff_hot (open)
+1.9 Output stack too tall at ff_hot
    At ff_hot the settle bench read 0.275 % against 0.05 % and pole2 read
    3.97e-4 against 2e-4, while tt and ss_cold met both with margin. The
    constant-gm bias raises every saturation voltage at fast and hot, so the
-   low output side (0.36 V at the largest settle step, 0.44 V at the pole2
-   holds) puts M6/M7 in triode. The first attempt, the shorter vbnc
-   resistor of 1.8, fixed the common-mode point only. The next attempt must
-   lower the folding node further and the saturation voltages of M4 to M7,
-   trading the 40 to 80 mV of sink margin that ss_cold still has.
+   low output side put M6/M7 in triode. The first attempt, the shorter vbnc
+   resistor of 1.8, fixed the common-mode point only. The second attempt
+   resized the stack with an operating-point probe of the OTA held at
+   +-0.15 V per side at eight corners and crossings. The sinks and sources
+   are now units of 24u/2u and 48u/2u at 5 uA, the cascodes 192u/1u and
+   288u/1u at 15 uA, and the cascode gates come from diodes four times
+   denser than the cascodes on 46 and 33 um rppd resistors, which track the
+   sink and source Vdsat over the corners better than a resistor alone.
+   With it settle read 0.0014 % at ff_hot and pole2 2.2e-5. The smallest
+   stack margin at the pole holds is 39.6 mV (sink, ss_cold) against the 50
+   mV that the review asks, because the margin of the sink at ss_cold and
+   that of the NMOS cascode at the low output end at ff_hot trade against
+   each other through the one vbnc line.
 
 1.10 Clock generator set the modulator's simulation cost
    The first clock generator switched 30 stages in turn at every clock
@@ -121,6 +129,35 @@ while the block was designed.
    left an SR latch balanced between the rails after a short strobe, so
    the pull-up on q is 1.2 um against 1 um on qb, and a balanced state
    resolves to q = 1.
+
+1.13 Output common mode 25 to 37 mV low
+   The CMFB stores vcm - vbn, which centres the output only when the sinks
+   need exactly vbn. The bias units were 1 um long against the OTA's 2 um
+   sinks, so the output sat at 0.513 to 0.526 V. The bias units now equal
+   the OTA's units in W, L and finger width, and the probe read the output
+   common mode within 2 mV of vcm at every corner. The pole benches read
+   0.544 to 0.551 V.
+
+1.14 Start-up injector left on
+   With the wider NMOS units vbn fell to about 0.23 V, and the start-up
+   release (two 2 um NMOS in series, gates on vbn and vbnc) could no longer
+   pull its node down against the weak pull-up. One injector fed 0.4 to
+   3.3 uA into vbn for good, which raised the tail current by 30 % at
+   1.32 V and hid itself as a supply dependence. The release device on vbn
+   is now one sink unit and the one on vbnc 8u/1u, and the injectors carry
+   under 1e-5 of the core current.
+
+1.15 CMFB too weak to pull a railed output back
+   After the sinks were widened their gate capacitance (about 2 pF) was
+   ten times the 150 fF sense capacitors, so the switched-capacitor CMFB
+   moved the sink gates by a few percent of the output error. From the
+   benches' initial condition the output sat near ground for six cycles at
+   ff_hot and settle read 11 %. Only two of the seven sink units now take
+   the CMFB gate (the other five sit on vbn), the sense capacitors are
+   0.4 pF and the refresh capacitors 0.2 pF, so that an initial error
+   shrinks by a third each cycle. The settle bench now steps after ten
+   cycles, and its output common mode is within 9 mV of vcm at every
+   corner when the step comes.
 
 2 Benches and simulator
 -----------------------
@@ -216,3 +253,53 @@ while the block was designed.
    reads 0 for an ideal modulator and the gain error itself otherwise. On
    the same mash_dc record at tt (signoff sim of commit 5dcba77) the old
    regression read 0.096 and the new one 0.0036.
+
+2.12 Pole benches too slow for CI
+   pole1 took about ten minutes of one thread for 95 cycles, and it runs
+   eleven times in CI. Its schedule now ramps in six cycles of 50 mV and
+   fits two holds of 20 cycles (64 cycles in all), and pole2 likewise (62
+   cycles). Both integrate with trap. At tt, with the same 64 cycles,
+   gear with reltol 1e-4 read 8.056e-6 in 405 s, gear with reltol 1e-5
+   read 8.014e-6 in 797 s and trap with reltol 1e-4 read 8.044e-6 in
+   282 s, so trap at reltol 1e-4 stays within 0.4 % of the tenfold-reltol
+   figure.
+
+2.13 Predictor check against the step
+   The review asks that the value predicted at the end of phase 1 match
+   the next phase 2 result within 1 % of the step. pole1 read 2.65 % at
+   tt, growing with the output level from 1.0 % at 50 mV to 2.7 % at
+   0.30 V. The prediction carries the OTA's finite-gain error of phase 1,
+   about 0.45 % of the output level, which the error stored on Cc then
+   cancels, so a 1 % bound on the step holds only for small levels. The
+   post script fails above 10 % of the step, which catches a missing
+   predictor (100 %) and an inverted one (200 %) in its tests, and the 1 %
+   target stays listed as unmet.
+
+2.14 Noise probes of capacitors drawn as units
+   The noise bench reads each held charge behind the series resistor of
+   cap_cmim. With Cs, Cc and Cf split into parallel units, one unit's inner
+   plate also carried the white noise that the other units' resistors drive
+   round the array, and the spectra did not converge by 100 GHz. The probes
+   now take the mean of all units' inner plates, which cancels the
+   circulating currents.
+
+2.15 Stack margins of the extracted core
+   The extracted core's devices are split by finger and renumbered, so
+   pole1 cannot probe them by name. It carries copies of the OTA's stack
+   devices whose terminals follow the core's node voltages through
+   behavioural sources, and reads Vds - Vdsat from those. The copies load
+   nothing. pole2 probes its schematic OTA directly.
+
+2.16 Initial condition on a net of the other netlist
+   Naming the CMFB node both as in the schematic and as in the extracted
+   core made ngspice warn about the absent one, and sign-off voids a deck
+   run on that warning. Decks name only the schematic net, which sign-off
+   maps to the extracted one, while the chunked modulator benches, which
+   report no simulator warning, name both.
+
+2.17 Start-up read through CMFB kicks
+   With two clocked OTAs on the bias lines every phase edge kicks vbn
+   through the CMFB switches, and the core current dips by up to 5.7 % for
+   about 70 ns, so it was never within 1 % for good. The start-up post
+   script judges the core and injector currents averaged over one clock
+   period, and counts from the supply reaching 90 %.

@@ -9,6 +9,8 @@
 * is active low, level n drives the NMOS to vrefn and is active high.
 * Every capacitor is a set of 0.75 pF cap_cmim units, drawn as one
 * common-centroid array, with its top plate (PLUS) on the summing node's side.
+* The core is drawn, so it carries no estimated wire loads: its extracted
+* netlist brings the real ones.
 
 .subckt nyala_int1_core inp inn outp outn vrefp vrefn vcm vcmx
 + p1 p1b p1d p1db p2 p2b p2d p2db
@@ -119,13 +121,4 @@ xcf2n_3  cf2n outn cap_cmim w=22.36u l=22.36u
 xsw_cf2n1 cf2n p1 an vss sg13_lv_nmos w=1u l=0.13u ng=1
 xsw_cf2n2 cf2n p2 vcmx vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-xwap ap  vss cparasitic c=20f
-xwan an  vss cparasitic c=20f
-xwbp bp  vss cparasitic c=30f
-xwbn bn  vss cparasitic c=30f
-xwop outp vss cparasitic c=40f
-xwon outn vss cparasitic c=40f
 .ends nyala_int1_core

@@ -95,6 +95,14 @@ xwbp bp   vss cparasitic c=20f
 xwbn bn   vss cparasitic c=20f
 xwop outp vss cparasitic c=30f
 xwon outn vss cparasitic c=30f
+
+* inside the OTA, which carries no loads of its own
+xwtail xota.tail  vss cparasitic c=60f
+xwfp   xota.foldp vss cparasitic c=100f
+xwfn   xota.foldn vss cparasitic c=100f
+xwsp   xota.srcp  vss cparasitic c=60f
+xwsn   xota.srcn  vss cparasitic c=60f
+xwcmfb xota.cmfb  vss cparasitic c=30f
 .ends nyala_int2
 
 * ----------------------------------------------------------------------------
