@@ -18,24 +18,20 @@ all: netlists
 # ----------------------------------------------------------------------------
 # Leaf cells
 # ----------------------------------------------------------------------------
-netlists: $(NETLISTS) build/nyala_int1_core_schematic.sp
+netlists: $(NETLISTS) build/nyala_int1_core.sp build/nyala_int1_core_schematic.sp
 
-# The first integrator's core under a name of its own, with the wire loads of
-# its layout, for the benches that need its schematic nodes while sign-off
-# simulates the drawn core
-build/nyala_int1_core_schematic.sp: netlist/nyala_int1_core.sp netlist/nyala_int1_core_wires.inc | build
+# The first integrator's core with the wire loads of its layout, for the
+# benches that simulate its schematic: the modulator benches as it is, and
+# noise and stability under a name of its own, because sign-off puts the
+# extracted core in their place under the cell's name
+build/nyala_int1_core.sp: netlist/nyala_int1_core.sp netlist/nyala_int1_core_wires.inc | build
+	sed -e '/^\.ends nyala_int1_core$$/{r netlist/nyala_int1_core_wires.inc' -e 'd}' $< >$@
+	echo '.ends nyala_int1_core' >>$@
+
+build/nyala_int1_core_schematic.sp: build/nyala_int1_core.sp
 	sed -e 's/^\.subckt nyala_int1_core /.subckt nyala_int1_core_schematic /' \
-	    -e '/^\.ends nyala_int1_core$$/{r netlist/nyala_int1_core_wires.inc' -e 'd}' $< >$@
-	echo '.ends nyala_int1_core_schematic' >>$@
+	    -e 's/^\.ends nyala_int1_core$$/.ends nyala_int1_core_schematic/' $< >$@
 	@grep -q '^\.subckt nyala_int1_core_schematic ' $@ || { echo "no renamed core in $@"; exit 1; }
-
-# xschem needs a writable ~/.xschem, and undo in memory when several start at once
-build/%.spice: cells/%.sch | build
-	@mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
-	    -o build -N $*.spice $< >build/$*.xschem.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; exit 1; }
 
 build:
 	mkdir -p build
@@ -45,7 +41,7 @@ build:
 # ----------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/nyala_int1_core.gds doc/nyala_int1_core_layout.png
+layout: build/nyala_int1_core.gds doc/nyala_int1_core_layout.png build/nyala_int1_core_merged.spice
 
 # Magic ends with status 0 after an uncaught Tcl error, so the script exits
 # on its own errors and the rule also checks that a GDS came out
@@ -58,6 +54,12 @@ build/nyala_int1_core.gds: layout/nyala_int1_core.tcl | build
 
 doc/nyala_int1_core_layout.png: build/nyala_int1_core.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
+
+# Sign-off's own extraction, with each device's fingers merged back into one
+# instance so that the core simulates about as fast as its schematic
+build/nyala_int1_core_merged.spice: build/nyala_int1_core.gds layout/merge_fingers.py netlists
+	signoff extract layout/extract.toml nyala_int1_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/nyala_int1_core.spice $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -60,7 +60,7 @@ PRINT_STEP = "10n"
 OPTIONS = "reltol=2e-4 trtol=50 chgtol=3e-15 rshunt=1e12 num_threads=1"
 
 NETLISTS = (
-    ROOT / "netlist" / "nyala_int1_core.sp",
+    ROOT / "build" / "nyala_int1_core.sp",
     ROOT / "netlist" / "nyala_int2.sp",
     ROOT / "netlist" / "nyala_mash.sp",
 )

@@ -13,10 +13,10 @@
 * The DAC is held at y1 = 1, so a differential input of 0.5 V integrates to
 * zero. Six cycles at +0.15 V ramp the output to +0.30 V, the swing end, and
 * twelve cycles at -0.15 V take it to -0.30 V. The post script fits the holds
-* (cycles 9-28 and 44-63) and checks the predictor on the ramp cycles.
+* (cycles 9-20 and 36-47) and checks the predictor on the ramp cycles.
 .param step=0.15
 vid vid 0 pwl(0 {0.5+step} {6*tper} {0.5+step} {6*tper+5n} 0.5
-+ {29*tper} 0.5 {29*tper+5n} {0.5-step} {41*tper} {0.5-step} {41*tper+5n} 0.5)
++ {21*tper} 0.5 {21*tper+5n} {0.5-step} {33*tper} {0.5-step} {33*tper+5n} 0.5)
 einp inp0 vcm0 vid 0 0.5
 einn inn0 vcm0 vid 0 -0.5
 rinp inp0 inp 1k
@@ -92,8 +92,8 @@ save v(outp) v(outn) v(p1) v(p2)
 + @n.xm9.nsg13_lv_pmos[vds]   @n.xm9.nsg13_lv_pmos[vdss]
 + @n.xm10.nsg13_lv_pmos[vds]  @n.xm10.nsg13_lv_pmos[vdss]
 + @n.xm11.nsg13_lv_pmos[vds]  @n.xm11.nsg13_lv_pmos[vdss]
-* 64 periods and a quarter
-tran 20n 62.744140625u
+* 48 periods and a quarter
+tran 20n 47.119140625u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p2)

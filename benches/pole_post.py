@@ -14,7 +14,7 @@ from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 # hold segments and predictor-checked ramp cycles of each deck's schedule
 SCHEDULES = {
-    "pole1": {"holds": [(9, 29), (44, 64)], "ramps": [(1, 6), (30, 41)]},
+    "pole1": {"holds": [(9, 21), (36, 48)], "ramps": [(1, 6), (22, 33)]},
     "pole2": {"holds": [(9, 28), (42, 62)], "ramps": []},
 }
 SAMPLE_BEFORE_EDGE = 2e-9

@@ -215,8 +215,8 @@ def write_probe(state, point, path, series=f"l {probe.BATTERY_HENRIES:g}"):
     ota_lines = probe.with_batteries(ota_lines, post.OTA_BATTERIES, point, series)
 
     name = "nyala_int1_core" if state.integrator == "int1" else "nyala_int2"
-    source = ROOT / "netlist" / ("nyala_int1_core.sp" if state.integrator == "int1"
-                                 else "nyala_int2.sp")
+    source = ROOT / ("build/nyala_int1_core.sp" if state.integrator == "int1"
+                     else "netlist/nyala_int2.sp")
     integrator = probe.renamed(probe.find_subckt(source, name), name + "_probe",
                                ("nyala_ota", "nyala_ota_probe"))
     integrator = probe.with_batteries(

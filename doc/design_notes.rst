@@ -257,8 +257,9 @@ while the block was designed.
 2.12 Pole benches too slow for CI
    pole1 took about ten minutes of one thread for 95 cycles, and it runs
    eleven times in CI. Its schedule now ramps in six cycles of 50 mV and
-   fits two holds of 20 cycles (64 cycles in all), and pole2 likewise (62
-   cycles). Both integrate with trap. At tt, with the same 64 cycles,
+   fits two holds of 12 cycles (48 cycles in all), and pole2 ramps in five
+   cycles and fits holds of 19 and 20 (62 cycles). Both integrate with
+   trap. At tt, with an earlier 64-cycle schedule of pole1,
    gear with reltol 1e-4 read 8.056e-6 in 405 s, gear with reltol 1e-5
    read 8.014e-6 in 797 s and trap with reltol 1e-4 read 8.044e-6 in
    282 s, so trap at reltol 1e-4 stays within 0.4 % of the tenfold-reltol

@@ -111,45 +111,50 @@ set ports {
     d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn vbp vbpc vbnc vbn vdd vss
 }
 
-# Tracks and spines are ordered by these classes, so that a supply line
-# lies between the clocks and the rest, and the sensitive nets lie furthest
-# from the clocks, each between two vss shields. The shields add capacitance
-# to vss but keep the two sides of the circuit from coupling to each other.
+# Tracks in a channel are stacked from its row upward in this order, class
+# by class and within a class as listed, so the sensitive nets have the
+# shortest risers and a supply track lies between them and the clocks.
+# The common-mode nets keep the two sides of the circuit apart.
 set net_classes {
-    clock      {p1 p1b p2 p2b p1d p1db p2d p2db d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn}
+    sensitive  {foldp srcp outp tp obp bp ap tail cmfb an bn obn tn outn srcn foldn}
+    signal     {ccp csp2 cf2p cs2p2 csp1 cs2p1 inp inn cs2n1 csn1 cs2n2 cf2n csn2 ccn}
+    bias       {vbn vbnc vbpc vbp vcm vcmx vrefn vrefp}
     supply     {vss vdd}
-    bias       {vbp vbpc vbnc vbn vcm vcmx vrefp vrefn}
-    signal     {inp inn csp1 csn1 cs2p1 cs2n1 ccp ccn csp2 csn2 cs2p2 cs2n2 cf2p cf2n
-                srcp srcn tail}
-    sensitive  {ap an bp bn outp outn foldp foldn cmfb tp tn obp obn}
+    clock      {p1 p1b p2 p2b p1d p1db p2d p2db d1pp d1pn d1np d1nn d2pp d2pn d2np d2nn}
 }
+
+# These classes run out to a field of spines on the left. Every other net
+# joins its channels by a vertical of its own beside its pins.
+set field_classes {bias supply clock}
 
 # ----------------------------------------------------------------------------
 # Floor plan
 # ----------------------------------------------------------------------------
-# Rows from the bottom up: kind, tie net, items. A bare name is a whole
-# device. inter interdigitates two devices in groups of fingers (ABBA),
-# split cuts one device into groups, and both add a dummy at each end.
-# half is half of a device's fingers, dummy one finger tied to the tie net.
+# Rows from the bottom up: kind, tie net, left edge, items. A bare name is a
+# whole device. inter interdigitates two devices in groups of fingers
+# (ABBA), split cuts one device into groups, and both add a dummy at each
+# end. half is half of a device's fingers, dummy one finger tied to the tie
+# net. The left edges put the input quad beside the tail source's drains
+# and the switches below the middle of the array, to keep their nets short.
 
 set rows {
-    nmos  vss  {
-        {inter M4 M5} {inter M24 M25} {inter M6 M7}
+    nmos  vss   0     {{inter M4 M5} {inter M6 M7} {inter M24 M25}}
+    pmos  tail  150   {{dummy M2} {half M2} {half M3} {dummy M2}}
+    pmos  tail  150   {{dummy M2} {half M3} {half M2} {dummy M2}}
+    pmos  vdd   0     {{inter M10 M11} {inter M8 M9} {split M1}}
+    nmos  vss   130   {
         M12 M14 M16 M17 M18 M20 M22 M23
         xsw_csp1/MN1 xsw_csp2/MN1 xsw_csp3 xsw_csp5 xsw_csp6 xsw_ccp1 xsw_ccp2
         xsw_cs2p1/MN1 xsw_cs2p2 xsw_cs2p4 xsw_cs2p5 xsw_cf2p1 xsw_cf2p2
         xsw_csn1/MN1 xsw_csn2/MN1 xsw_csn3 xsw_csn5 xsw_csn6 xsw_ccn1 xsw_ccn2
         xsw_cs2n1/MN1 xsw_cs2n2 xsw_cs2n4 xsw_cs2n5 xsw_cf2n1 xsw_cf2n2
     }
-    pmos  vdd  {
-        {inter M10 M11} {inter M8 M9} {split M1}
+    pmos  vdd   130   {
         M13 M15 M19 M21
         xsw_csp1/MP1 xsw_csp2/MP1 xsw_csp4 xsw_cs2p1/MP1 xsw_cs2p3
         xsw_csn1/MP1 xsw_csn2/MP1 xsw_csn4 xsw_cs2n1/MP1 xsw_cs2n3
     }
-    pmos  tail {{dummy M2} {half M2} {half M3} {dummy M2}}
-    pmos  tail {{dummy M2} {half M3} {half M2} {dummy M2}}
-    cmim  -    {C1 C2 C3 C4}
+    cmim  -     0     {C1 C2 C3 C4}
 }
 
 # Unit capacitor array, top row first, positive side in capitals: F Cf,
@@ -174,6 +179,12 @@ set capnets {
     D {vss   vss}
 }
 
+# Tracks in each gap of the array, from the left. The two plates of
+# a capacitor lie side by side, and the dummies' vss keeps the sides apart.
+set array_order {
+    ap ccp outp bp csp2 csp1 cs2p1 cs2p2 cf2p vss cf2n cs2n2 cs2n1 csn1 csn2 bn outn ccn an
+}
+
 # ----------------------------------------------------------------------------
 # Rules and pitches
 # ----------------------------------------------------------------------------
@@ -190,8 +201,11 @@ set cap_gap         3.0
 set unit_gap        2.0
 set array_track     1.2
 set array_first     1.8
-set array_last      1.4
+set array_last      1.8
 set stub_offset     6.0
+set stub_inset      4.0
+set vertical_step   0.6
+set vertical_space  1.0
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -297,8 +311,8 @@ proc place {info x y} {
 # Pins and channels
 # ----------------------------------------------------------------------------
 # Every row routes into the channel above it: a riser on the second metal
-# from each terminal to its net's track on the third metal. Tracks run left
-# to a field of spines on the fourth metal, one spine per net.
+# from each terminal to its net's track on the third metal. Verticals and
+# spines on the fourth metal join the channels.
 
 proc add_pin {channel net x y {layer m2} {top 0}} {
     global pins channel_nets
@@ -317,34 +331,28 @@ proc new_channel {channel} {
 proc net_rank {net} {
     set rank 0
     foreach {class nets} $::net_classes {
-        if {$net in $nets} {
-            return $rank
+        set index [lsearch -exact $nets $net]
+        if {$index >= 0} {
+            return [expr {$rank + $index}]
         }
-        incr rank
+        incr rank 100
     }
     error "the net $net has no class"
 }
 
-proc by_class {first second} {
-    set order [expr {[net_rank $first] - [net_rank $second]}]
-    return [expr {$order ? $order : [string compare $first $second]}]
+proc stacked {nets} {
+    return [lsort -command {apply {{first second} {
+        expr {[net_rank $first] - [net_rank $second]}
+    }}} $nets]
 }
 
-# A vss track lies on each side of every sensitive net's track.
-proc with_shields {nets} {
-    set sensitive [dict get $::net_classes sensitive]
-    set order {}
-    foreach net [lsort -command by_class $nets] {
-        set guarded [expr {$net in $sensitive || [lindex $order end] in $sensitive}]
-        if {$guarded && [llength $order] && [lindex $order end] ne "vss"} {
-            lappend order vss
+proc is_field {net} {
+    foreach class $::field_classes {
+        if {$net in [dict get $::net_classes $class]} {
+            return 1
         }
-        lappend order $net
     }
-    if {[lindex $order end] in $sensitive} {
-        lappend order vss
-    }
-    return $order
+    return 0
 }
 
 proc track_y {channel index} {
@@ -352,12 +360,11 @@ proc track_y {channel index} {
 }
 
 proc net_track_y {channel net} {
-    return [track_y $channel [lsearch -exact [with_shields $::channel_nets($channel)] $net]]
+    return [track_y $channel [lsearch -exact [stacked $::channel_nets($channel)] $net]]
 }
 
 proc channel_height {channel} {
-    set count [llength [with_shields $::channel_nets($channel)]]
-    return [expr {$::channel_margin + $count * $::track_pitch}]
+    return [expr {$::channel_margin + [llength $::channel_nets($channel)] * $::track_pitch}]
 }
 
 proc check_risers {channel} {
@@ -446,10 +453,10 @@ proc dummy_part {device tie} {
     return [list $device 1 [list $tie $tie $tie $body]]
 }
 
-proc draw_mos_row {index kind tie items base} {
+proc draw_mos_row {index kind tie left items base} {
     set channel row$index
     new_channel $channel
-    set cursor 0.0
+    set cursor $left
     set top [expr {$base + $::tap_to_device}]
     set device_bottom [expr {$base + $::tap_to_device}]
 
@@ -503,22 +510,22 @@ proc draw_mos_row {index kind tie items base} {
         set contact nsc
         set diffusion nsd
     }
-    rect $diffusion -1.07 [expr {$base + 0.03}] [expr {$right + 0.07}] [expr {$base + 0.47}]
-    rect $contact -1.0 [expr {$base + 0.1}] $right [expr {$base + 0.4}]
-    rect m1 -1.05 [expr {$base + 0.05}] [expr {$right + 0.05}] [expr {$base + 0.45}]
-    via via1 -0.6 [expr {$base + 0.25}]
-    add_pin $channel $tie -0.6 [expr {$base + 0.1}]
+    rect $diffusion [expr {$left - 1.07}] [expr {$base + 0.03}] [expr {$right + 0.07}] [expr {$base + 0.47}]
+    rect $contact [expr {$left - 1.0}] [expr {$base + 0.1}] $right [expr {$base + 0.4}]
+    rect m1 [expr {$left - 1.05}] [expr {$base + 0.05}] [expr {$right + 0.05}] [expr {$base + 0.45}]
+    via via1 [expr {$left - 0.6}] [expr {$base + 0.25}]
+    add_pin $channel $tie [expr {$left - 0.6}] [expr {$base + 0.1}]
 
     if {$kind eq "pmos"} {
-        rect nwell -1.6 [expr {$base - 0.45}] [expr {$right + 1.0}] [expr {$top + 0.3}]
+        rect nwell [expr {$left - 1.6}] [expr {$base - 0.45}] [expr {$right + 1.0}] [expr {$top + 0.3}]
     }
     return [list $channel $top $right]
 }
 
-proc draw_cap_row {index items base} {
+proc draw_cap_row {index left items base} {
     set channel row$index
     new_channel $channel
-    set cursor 0.0
+    set cursor $left
     set top $base
     foreach device $items {
         lassign [size_of $device] type width length
@@ -554,6 +561,9 @@ proc draw_cap_row {index items base} {
         via via2 $x $y
         add_pin $channel $plus $x [expr {$y - 0.15}]
 
+        # no vertical passes under a plate or its tabs
+        lappend ::blocked [list [expr {$x1 - 0.5}] $base [expr {$x2 + 0.5}] [expr {$y2 + 4.6}]]
+
         set cursor [expr {$x2 + $::cap_gap}]
         set top [expr {max($top, $y2 + 4.6)}]
     }
@@ -563,13 +573,18 @@ proc draw_cap_row {index items base} {
 # ----------------------------------------------------------------------------
 # Capacitor array
 # ----------------------------------------------------------------------------
-# Each unit reaches the channel on its left: its top plate with a stub on
-# the top metal, its bottom plate with a stub on the fifth metal, each down
-# to its net's track on the fourth metal. The tracks run down to the
-# channel below the array. A ring of dummy units has both plates on vss.
+# The columns face each other in pairs across a gap that holds the tracks
+# of both. Each unit reaches a track in its gap: its top plate with a stub
+# on the top metal, its bottom plate with a stub on the fifth metal. The
+# tracks run down to the channel below the array on the fourth metal. The
+# right column's stubs sit nearer the unit's centre, so that stubs of
+# different nets never meet. A ring of dummy units has both plates on vss.
 
 proc array_letters {} {
     set width [string length [lindex $::capmap 0]]
+    if {$width % 2} {
+        error "the capacitor map needs an even number of columns"
+    }
     set ring [string repeat D [expr {$width + 2}]]
     set letters [list $ring]
     foreach line $::capmap {
@@ -583,85 +598,156 @@ proc array_letters {} {
     return [lreverse $letters]
 }
 
-proc array_columns {letters} {
-    set columns {}
+# The tracks of each gap, in the order of array_order
+proc array_gaps {letters} {
+    set gaps {}
     set count [string length [lindex $letters 0]]
-    for {set column 0} {$column < $count} {incr column} {
+    for {set pair 0} {$pair < $count / 2} {incr pair} {
         set nets {}
         foreach line $letters {
-            set letter [string index $line $column]
-            if {![dict exists $::capnets $letter]} {
-                error "unknown letter $letter in the capacitor map"
-            }
-            foreach net [dict get $::capnets $letter] {
-                if {$net ni $nets} {
-                    lappend nets $net
+            foreach letter [split [string range $line [expr {2 * $pair}] [expr {2 * $pair + 1}]] ""] {
+                if {![dict exists $::capnets $letter]} {
+                    error "unknown letter $letter in the capacitor map"
+                }
+                foreach net [dict get $::capnets $letter] {
+                    if {$net ni $::array_order} {
+                        error "the net $net has no place beside the array's columns"
+                    }
+                    if {$net ni $nets} {
+                        lappend nets $net
+                    }
                 }
             }
         }
-        lappend columns [with_shields $nets]
+        lappend gaps [lmap net $::array_order {
+            if {$net ni $nets} continue
+            set net
+        }]
     }
-    return $columns
+    return $gaps
 }
 
-proc draw_array {letters columns channel base} {
+proc draw_array {letters gaps channel base} {
     set info [cap_cell [lindex [size_of unit] 1] [lindex [size_of unit] 2]]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set side [expr {$bx2 - $bx1}]
-    set widest [tcl::mathfunc::max {*}[lmap nets $columns {llength $nets}]]
+    set widest [tcl::mathfunc::max {*}[lmap nets $gaps {llength $nets}]]
     set gap [expr {$::array_first + ($widest - 1) * $::array_track + $::array_last}]
+    set pitch [expr {2 * $side + $gap + $::cap_gap}]
 
     set row 0
     foreach line $letters {
         set bottom [expr {$base + $row * ($side + $::unit_gap)}]
         set centre_y [expr {$bottom + $side / 2}]
         for {set column 0} {$column < [string length $line]} {incr column} {
-            set left [expr {$column * ($gap + $side)}]
-            set unit_left [expr {$left + $gap}]
+            set pair [expr {$column / 2}]
+            set gap_left [expr {$pair * $pitch + $side}]
+            if {$column % 2} {
+                set unit_left [expr {$gap_left + $gap}]
+                set edge $unit_left
+                set inset $::stub_inset
+            } else {
+                set unit_left [expr {$gap_left - $side}]
+                set edge $gap_left
+                set inset 0.0
+            }
+            set centre_x [expr {$unit_left + $side / 2}]
             place $info $unit_left $bottom
             lassign [dict get $::capnets [string index $line $column]] plus minus
-            set nets [lindex $columns $column]
-            set top_x [expr {$left + $::array_first + [lsearch -exact $nets $plus] * $::array_track}]
-            set bottom_x [expr {$left + $::array_first + [lsearch -exact $nets $minus] * $::array_track}]
+            set nets [lindex $gaps $pair]
+            set top_x [expr {$gap_left + $::array_first + [lsearch -exact $nets $plus] * $::array_track}]
+            set bottom_x [expr {$gap_left + $::array_first + [lsearch -exact $nets $minus] * $::array_track}]
 
             # top plate
-            set y [expr {$centre_y + $::stub_offset}]
-            rect m6 [expr {$top_x - 0.8}] [expr {$y - 1.0}] [expr {$unit_left + $side / 2}] [expr {$y + 1.0}]
+            set y [expr {$centre_y + $::stub_offset - $inset}]
+            rect m6 [expr {min($top_x - 0.8, $centre_x)}] [expr {$y - 1.0}] \
+                [expr {max($top_x + 0.8, $centre_x)}] [expr {$y + 1.0}]
             via via5 $top_x $y
             square m5 $top_x $y 0.5
             via via4 $top_x $y
-            lappend reach($column,$plus) $y
+            lappend reach($pair,$plus) $y
 
             # bottom plate
-            set y [expr {$centre_y - $::stub_offset}]
-            rect m5 [expr {$bottom_x - 0.5}] [expr {$y - 0.5}] [expr {$unit_left + 0.5}] [expr {$y + 0.5}]
+            set y [expr {$centre_y - $::stub_offset + $inset}]
+            rect m5 [expr {min($bottom_x, $edge) - 0.5}] [expr {$y - 0.5}] \
+                [expr {max($bottom_x, $edge) + 0.5}] [expr {$y + 0.5}]
             via via4 $bottom_x $y
-            lappend reach($column,$minus) $y
+            lappend reach($pair,$minus) $y
         }
         incr row
     }
 
     # tracks down to the channel
-    for {set column 0} {$column < [llength $columns]} {incr column} {
-        set left [expr {$column * ($gap + $side)}]
-        set highest [tcl::mathfunc::max {*}[concat {*}[lmap key [array names reach $column,*] {set reach($key)}]]]
+    for {set pair 0} {$pair < [llength $gaps]} {incr pair} {
+        set gap_left [expr {$pair * $pitch + $side}]
+        set highest [tcl::mathfunc::max {*}[concat {*}[lmap key [array names reach $pair,*] {set reach($key)}]]]
         set index 0
-        foreach net [lindex $columns $column] {
-            set x [expr {$left + $::array_first + $index * $::array_track}]
-            set y [expr {($net eq "vss" ? $highest : [tcl::mathfunc::max {*}$reach($column,$net)]) + 0.3}]
+        foreach net [lindex $gaps $pair] {
+            set x [expr {$gap_left + $::array_first + $index * $::array_track}]
+            set y [expr {($net eq "vss" ? $highest : [tcl::mathfunc::max {*}$reach($pair,$net)]) + 0.3}]
             add_pin $channel $net $x 0 m4 $y
             incr index
         }
     }
-    return [expr {[llength $columns] * ($gap + $side)}]
 }
 
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
 
+# Cost of a vertical at x: the track length it adds in the channels it joins.
+proc extension {net channels x} {
+    set cost 0.0
+    foreach channel $channels {
+        lassign $::span($channel,$net) low high
+        set cost [expr {$cost + max(0.0, $low - $x) + max(0.0, $x - $high)}]
+    }
+    return $cost
+}
+
+# Fourth metal that a vertical keeps clear of: the array's tracks, the
+# capacitor row and the verticals drawn so far
+proc is_free {x low high} {
+    set reach [expr {0.15 + $::vertical_space}]
+    foreach box $::blocked {
+        lassign $box x1 y1 x2 y2
+        if {$y1 < $high + $::vertical_space && $y2 > $low - $::vertical_space
+                && $x + $reach > $x1 && $x - $reach < $x2} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The free place nearest the net's pins that adds the least track.
+proc vertical_x {net channels low high} {
+    set places {}
+    foreach channel $channels {
+        foreach pin $::pins($channel) {
+            if {[lindex $pin 0] eq $net && [lindex $pin 1] ni $places} {
+                lappend places [lindex $pin 1]
+            }
+        }
+    }
+    set candidates {}
+    foreach place $places {
+        for {set step -200} {$step <= 200} {incr step} {
+            set x [expr {$place + $step * $::vertical_step}]
+            lappend candidates [list [extension $net $channels $x] [expr {abs($step)}] $x]
+        }
+    }
+    set edge [expr {$::spine_start + 1.0}]
+    foreach candidate [lsort -real -index 0 [lsort -integer -index 1 $candidates]] {
+        set x [lindex $candidate 2]
+        if {$x > $edge && [is_free $x $low $high]} {
+            return $x
+        }
+    }
+    error "no room for a vertical of $net"
+}
+
 proc route {channels} {
-    global pins
+    global pins span
     set nets {}
     foreach channel $channels {
         foreach net $::channel_nets($channel) {
@@ -671,25 +757,19 @@ proc route {channels} {
         }
     }
 
-    # spines, with vss shields beside the sensitive ones
-    set spines [with_shields $nets]
+    # spine field
     set index 0
-    foreach net $spines {
-        set x [expr {$::spine_start - $index * $::spine_pitch}]
-        if {![info exists spine_x($net)]} {
-            set spine_x($net) $x
+    foreach net [stacked $nets] {
+        if {[is_field $net]} {
+            set spine_x($net) [expr {$::spine_start - $index * $::spine_pitch}]
+            incr index
         }
-        lappend columns($net) $x
-        incr index
     }
-    set vss_left [tcl::mathfunc::min {*}$columns(vss)]
 
+    # risers
     foreach channel $channels {
         check_risers $channel
-        set right [tcl::mathfunc::max {*}[lmap pin $pins($channel) {lindex $pin 1}]]
-        foreach net $::channel_nets($channel) {
-            set far($net) [expr {$net in [dict get $::net_classes supply] ? $right : $spine_x($net)}]
-        }
+        set right($channel) [tcl::mathfunc::max {*}[lmap pin $pins($channel) {lindex $pin 1}]]
         foreach pin $pins($channel) {
             lassign $pin net x start layer top
             set y [net_track_y $channel $net]
@@ -699,43 +779,88 @@ proc route {channels} {
             } else {
                 rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $top
                 via via3 $x $y
+                lappend ::blocked [list [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $top]
             }
-            set far($net) [expr {max($far($net), $x)}]
-        }
-
-        set index 0
-        foreach net [with_shields $::channel_nets($channel)] {
-            set y [track_y $channel $index]
-            if {$net eq "vss"} {
-                rect m3 [expr {$vss_left - 0.15}] [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
-                foreach x $columns(vss) {
-                    via via3 $x $y
-                }
+            if {[info exists span($channel,$net)]} {
+                lassign $span($channel,$net) low high
+                set span($channel,$net) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
             } else {
-                rect m3 [expr {$spine_x($net) - 0.15}] [expr {$y - 0.15}] [expr {$far($net) + 0.15}] [expr {$y + 0.15}]
-                via via3 $spine_x($net) $y
+                set span($channel,$net) [list $x $x]
             }
-            lappend reach($net) $y
-            incr index
         }
-        unset far
     }
 
+    # verticals, the most spread nets first
+    set local {}
     foreach net $nets {
+        set joined [lmap channel $channels {
+            if {![info exists span($channel,$net)]} continue
+            set channel
+        }]
+        if {![is_field $net] && [llength $joined] > 1} {
+            lappend local [list $net $joined]
+        }
+    }
+    foreach item [lsort -decreasing -command {apply {{first second} {
+        expr {[llength [lindex $first 1]] - [llength [lindex $second 1]]}
+    }}} $local] {
+        lassign $item net joined
+        set heights [lmap channel $joined {net_track_y $channel $net}]
+        set low [expr {[tcl::mathfunc::min {*}$heights] - 0.15}]
+        set high [expr {[tcl::mathfunc::max {*}$heights] + 0.15}]
+        set x [vertical_x $net $joined $low $high]
+        rect m4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
+        lappend ::blocked [list [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high]
+        foreach channel $joined y $heights {
+            via via3 $x $y
+            lassign $span($channel,$net) first last
+            set span($channel,$net) [list [expr {min($first, $x)}] [expr {max($last, $x)}]]
+        }
+    }
+
+    # tracks
+    foreach channel $channels {
+        foreach net $::channel_nets($channel) {
+            set y [net_track_y $channel $net]
+            if {[is_field $net]} {
+                set low $spine_x($net)
+                set high $low
+                if {$net in [dict get $::net_classes supply]} {
+                    set high $right($channel)
+                } elseif {[info exists span($channel,$net)]} {
+                    set high [lindex $span($channel,$net) 1]
+                }
+                via via3 $low $y
+            } else {
+                lassign $span($channel,$net) low high
+            }
+            set high [expr {max($high, $low + 1.0)}]
+            rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+            lappend reach($net) $y
+            if {![info exists label_at($net)]} {
+                set label_at($net) [list $low $y]
+            }
+        }
+    }
+
+    # spines
+    foreach net [array names spine_x] {
         set low [tcl::mathfunc::min {*}$reach($net)]
         set high [expr {max([tcl::mathfunc::max {*}$reach($net)], $low + 1.0)}]
-        foreach x $columns($net) {
-            rect m4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
-        }
-        set spine_mid($net) [expr {($low + $high) / 2}]
+        set x $spine_x($net)
+        rect m4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+        set label_at($net) [list $x [expr {($low + $high) / 2}]]
     }
 
+    # port labels, on a spine or else on a track
     foreach net $::ports {
-        if {![info exists spine_x($net)]} {
+        if {![info exists label_at($net)]} {
             error "the port $net is connected to nothing"
         }
-        square m4 $spine_x($net) $spine_mid($net) 0.15
-        label $net c m4
+        lassign $label_at($net) x y
+        set layer [expr {[info exists spine_x($net)] ? "m4" : "m3"}]
+        square $layer $x $y 0.15
+        label $net c $layer
     }
 }
 
@@ -750,11 +875,12 @@ proc build {} {
     set base 0.0
     set channels {}
     set index 0
-    foreach {kind tie items} $::rows {
+    set ::blocked {}
+    foreach {kind tie left items} $::rows {
         if {$kind eq "cmim"} {
-            lassign [draw_cap_row $index $items $base] channel top
+            lassign [draw_cap_row $index $left $items $base] channel top
         } else {
-            lassign [draw_mos_row $index $kind $tie $items $base] channel top
+            lassign [draw_mos_row $index $kind $tie $left $items $base] channel top
         }
         set ::channel_base($channel) [expr {$top + $::channel_margin}]
         lappend channels $channel
@@ -765,8 +891,8 @@ proc build {} {
 
     # the array's nets join the top row's channel before its height is known
     set letters [array_letters]
-    set columns [array_columns $letters]
-    foreach nets $columns {
+    set gaps [array_gaps $letters]
+    foreach nets $gaps {
         foreach net $nets {
             if {$net ni $::channel_nets($last)} {
                 lappend ::channel_nets($last) $net
@@ -774,7 +900,7 @@ proc build {} {
         }
     }
     set base [expr {$::channel_base($last) + [channel_height $last] + $::channel_margin}]
-    draw_array $letters $columns $last $base
+    draw_array $letters $gaps $last $base
 
     route $channels
 

@@ -15,7 +15,7 @@ STACK = ("m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11")
 
 # per-cycle input offsets of the decks' schedules, in volts of output step
 SCHEDULES = {
-    "pole1": {"cycles": 65, "steps": [(0, 6, 0.05), (29, 41, -0.05)]},
+    "pole1": {"cycles": 49, "steps": [(0, 6, 0.05), (21, 33, -0.05)]},
     "pole2": {"cycles": 63, "steps": [(0, 5, 0.034), (28, 38, -0.034)]},
 }
 
