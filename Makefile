@@ -33,6 +33,14 @@ build/nyala_int1_core_schematic.sp: build/nyala_int1_core.sp
 	    -e 's/^\.ends nyala_int1_core$$/.ends nyala_int1_core_schematic/' $< >$@
 	@grep -q '^\.subckt nyala_int1_core_schematic ' $@ || { echo "no renamed core in $@"; exit 1; }
 
+# xschem needs a writable ~/.xschem, and undo in memory when several start at once
+build/%.spice: cells/%.sch | build
+	@mkdir -p $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build -N $*.spice $< >build/$*.xschem.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; exit 1; }
+
 build:
 	mkdir -p build
 

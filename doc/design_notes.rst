@@ -304,3 +304,50 @@ while the block was designed.
    about 70 ns, so it was never within 1 % for good. The start-up post
    script judges the core and injector currents averaged over one clock
    period, and counts from the supply reaching 90 %.
+
+3 Layout
+--------
+
+3.1 Metal3 stubs below the minimum area
+   Supply tracks that ran in a channel only as shields, with no riser of
+   their own, came out as 0.3 by 0.3 um pieces under the 0.144 um2 of
+   M3.d. Every supply track now runs the whole width of its channel.
+
+3.2 Estimated wire loads in a drawn block
+   Sign-off's LVS takes the kit's cparasitic as an ideal element that no
+   layout can match, so the core and the OTA cell lost their estimated
+   loads. The extraction now brings the core's real ones, nyala_int2 puts
+   its own estimates on its OTA's inner nets, and the benches that simulate
+   the core's schematic take loads read from the extraction
+   (netlist/nyala_int1_core_wires.inc).
+
+3.3 Tracks coupling the two sides
+   In the first cut, tracks sat in the order the script met them at 0.3 um
+   spacing, and the extraction gave 125 fF between the two summing nodes
+   and 134 fF between the outputs. Sorting the tracks by net class with
+   vss shields cut the coupling, but the long runs to a spine field and
+   their shields left 330 fF on each folding node and 650 fF on each
+   output, and the extracted core settled to 0.053 % at ss_cold against
+   0.05 %. Each net is now joined near its pins by one Metal4 vertical,
+   only clocks, supplies and bias lines run to the spine field, and a
+   supply track separates the clocks from every other net, so no shield is
+   needed. The folding nodes fell to about 110 fF, the outputs to 360 fF,
+   the area from 0.240 to 0.148 mm2, and the extracted settling error at
+   ss_cold to 0.015 %.
+
+3.4 Extracted core much slower than its schematic
+   Magic extracts each finger group as a device of its own, 328 PSP
+   instances against the schematic's 62. pole1 (64 cycles then) on the
+   extracted core had not finished after 11.5 minutes of one thread, where
+   the schematic took 4.7. layout/merge_fingers.py merges parallel fingers
+   of sign-off's extraction back into one device with the summed width,
+   finger count and junction areas, and both configurations name that
+   netlist as the extracted one. The same pole1 on it took 8.6 minutes on a
+   fully loaded machine and read 1.86e-5 at tt.
+
+3.5 Magic batch runs hide Tcl errors
+   After an uncaught Tcl error Magic ends with status 0. The script catches
+   its own errors and exits with status 1, and the make rule also checks
+   that a GDS was written. `make layout` is a phony target, because a
+   folder of that name exists and would otherwise leave the planted fault's
+   GDS unchanged.
