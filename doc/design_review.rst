@@ -31,16 +31,15 @@ yet" means exactly that.
      - g2 = 1/6, Cf = 1.5 pF, Cc = 1 pF, OTA of 50 dB or more.
      - pole2 at every corner (CI). The charge-model pytest waits for the
        model.
-     - pole2 in the CI run of commit 7b3220e: 6.3e-5 at tt and 5.6e-5 at
-       ss_cold, met. 2.28e-4 at ff_hot, missed and pending (output
-       headroom, DR-7).
+     - pole2 in the CI run of commit 080eebb: 2.6e-5, 1.2e-5 and 2.0e-5
+       (tt, ss_cold, ff_hot), met.
    * - DR-2
      - Noise budget did not close at the fast corner with 2 pF capacitors.
      - high
      - Cs = Cc = 3 pF, Cf = 9 pF, both phase states in the budget.
      - noise at every corner at 85 C (CI), post tests of equal and unequal
        states.
-     - CI run of commit 7b3220e: 11.0 to 12.1 uV, met (README).
+     - CI run of commit 080eebb: 11.6 to 12.8 uV, met (README).
    * - DR-3
      - Int2 paired the old y1 with the new V1, up to 1 V of error.
      - high
@@ -58,19 +57,28 @@ yet" means exactly that.
        takes stage 2's own error from V2 and y2, because without it an
        ideal modulator read 0.002 to 0.12 over 400 cycles. pytest cases
        give below 1e-6 working, the gain error itself for 5 to 30%, 1.0
-       dead, 2.0 flipped and above 1.2 with the pairing off. The
-       y1-select-tied-off run is not run yet.
-     - CI run of commit 7b3220e: 0.0027 to 0.0081, met (README).
-       Tied-off run not run yet.
+       dead, 2.0 flipped and above 1.2 with the pairing off.
+       ``make fault_y1_select`` runs mash_dc on a copy with int2's y1
+       selects tied off.
+     - CI run of commit 080eebb: 0.0031 to 0.0065, met (README). Tied-off
+       copy of the tree between commits 0b2d2b9 and 5b498b0: 1.401, 1.402
+       and 1.397 (tt, ss_cold, ff_hot), so the row fails at every corner
+       as it must.
    * - DR-5
      - Frozen-phase .ac and .noise have no DC path, so margins and noise
        come out around a wrong bias.
      - high
      - Floating nodes anchored through 1 Tohm at the voltages of a settled
        transient, and a 5 mV common-mode check.
-     - stability and noise benches. The 2% strong current source copy and
-       the transient cross-check are not run yet.
-     - CI run of commit 7b3220e: 90.4 to 105.8 degrees, met (README).
+     - stability and noise benches, a copy with M10 2 % wide at ss_cold,
+       and a 10 mV step in phase 2 on the settle bench at ss_cold and
+       ff_hot.
+     - CI run of commit 080eebb: 88.6 to 104.5 degrees, met (README). The
+       2 % copy (commit 0b2d2b9 with later loads): .op output common mode
+       within 0.006 mV of the transient's, every device saturated, margins
+       94 to 108 degrees. The small step settled without overshoot, within
+       1 % after 283 ns (ss_cold) and 176 ns (ff_hot) of the 470 ns phase,
+       as a margin near 90 degrees predicts.
    * - DR-6
      - Start-up row passed a start-up that never lets go.
      - high
@@ -86,9 +94,10 @@ yet" means exactly that.
      - Output stack sized for fast, hot, low rppd at 1.08 V.
      - The crossing runs with Vds - Vdsat of each stack device. The stability
        bench prints the smallest saturation margin at each corner.
-     - Crossings not run yet. Already at ff_hot (1.32 V) the NMOS cascodes
-       leave saturation at the low output side, so settling_error and
-       pole_error_int2 miss there (README).
+     - ``make crossings`` on commit 0b2d2b9 with the latch and clock loads
+       added: every row met at all five crossings, stack margins 40.5 to
+       65.9 mV (README, section 2.3). settling_error and pole_error_int2
+       now meet at ff_hot.
    * - DR-8
      - A symmetric Hann window fails an ideal modulator at 2048 samples.
      - medium
@@ -165,7 +174,7 @@ results table names.
      - ``make chunk_check``, and mash_dc and mash_sine in CI.
      - chunk_check at tt: V1 within 0.7 uV of the unsplit 64-cycle run,
        same bits. mash_dc and mash_sine completed at every corner in the CI
-       run of commit 7b3220e after 3 to 14 chunk reruns.
+       run of commit 080eebb after 0 to 3 chunk reruns.
    * - LR-2
      - Latch 1 changed its held bit during the next phase, so the two
        stages' DACs used different bits, and E1 did not cancel.
@@ -179,47 +188,74 @@ results table names.
      - alt_y1 at tt on commit 1c360e7: int2's step follows the y1 of its
        own phase 1 with 0.19 mV rms residual, 59.6 mV for the pairing one
        cycle off, gains
-       0.166 on y1 Vref and -0.501 on V1. CI run of commit 7b3220e: no DAC
-       bit mismatch at any corner, e1_leak 0.0027 to 0.0081, stage 1's
+       0.166 on y1 Vref and -0.501 on V1. CI run of commit 080eebb: no DAC
+       bit mismatch at any corner, e1_leak 0.0031 to 0.0065, stage 1's
        mean within 0.62 % of the input.
    * - LR-3
      - pole1 holds at ±0.25 V, below int1's swing end.
      - high
-     - Not made yet.
-     - pole1 at ±0.30 V.
-     - Not run yet.
+     - pole1 ramps to ±0.30 V in six and twelve cycles and fits two holds
+       there, and pole2 holds at ±0.17 V (its swing end). Both print each
+       output stack device's Vds - Vdsat at the end of each hold (design
+       notes, 2.12 and 2.15).
+     - pole1 and pole2 at every corner (CI), ``make crossings``.
+     - CI run of commit 080eebb, extracted core: pole1 holds at
+       +0.301/-0.299 V and reads 3.18e-5, 2.09e-5 and 5.12e-5
+       (tt, ss_cold, ff_hot), met. pole2 1.2e-5 to 2.6e-5, met.
    * - LR-4
      - The CMFB centres the outputs 25 to 37 mV low.
      - medium
-     - Not made yet. pole1 and pole2 print output_cm_v.
-     - output_cm_v within 10 mV of vcm.
-     - Not met: 0.520 V at tt in pole1 (signoff sim).
+     - Bias units equal to the OTA's in W, L and finger width (design
+       notes, 1.13). pole1, pole2 and settle print output_cm_v.
+     - output_cm_v within 10 mV of vcm at every corner and crossing.
+     - CI run of commit 080eebb: pole1 0.542 to 0.552 V, settle 0.540 to
+       0.551 V, met. ``make crossings``: 0.541 to 0.553 V, met.
    * - LR-5
      - The NMOS cascodes leave saturation at the swing ends.
      - high
-     - Not made yet. settling_error and pole_error_int2 stay pending at
-       ff_hot.
-     - Crossings with stack margins.
-     - Not run yet.
+     - Output stack and cascode bias resized (design notes, 1.9), CMFB on
+       two of seven sink units (1.15).
+     - Stack margins printed by pole1 and pole2, ``make crossings``.
+     - Every stack device saturated at every corner and crossing, and
+       settling_error and pole_error_int2 met at ff_hot. The 50 mV margin
+       is met only at ff_hot: 39.5 mV at ss_cold in pole1 (CI run of commit
+       080eebb) and 40.5 mV at the crossing ss, 0 C, 1.32 V (crossings run
+       of commit 0b2d2b9 with latch and clock loads added). Listed as
+       stack_headroom in signoff/pending.
    * - LR-6
      - No bench exercises the predictor's path.
      - medium
-     - Not made yet.
-     - Prediction check in pole1's post script.
-     - Not run yet.
+     - pole1's post script compares the prediction at the end of phase 1
+       with the next phase 2 result on the ramp cycles and fails above
+       10 % of the step (design notes, 2.13).
+     - pytest with a missing predictor (100 %) and an inverted one (200 %),
+       pole1 at every corner.
+     - CI run of commit 080eebb: 2.7 to 4.7 % of a 50 mV step on the
+       extracted core. The 1 % that this finding asks is not met, because
+       the prediction carries the OTA's finite-gain error, and stays listed
+       as predictor_check.
    * - LR-7
      - Int1's benches load it with a fixed capacitor, the cells carry no
        wire loads, and cap_cmim's top plate faces the switches.
      - medium
-     - Not made yet.
+     - Int1's benches load V1 with int2's switched input network
+       (nyala_int2_input), pole1, pole2 and settle carry the modulator's
+       clock-net loads, the latch, clock generator and int2 carry estimated
+       loads, the drawn core its extracted ones, and every cap_cmim of both
+       integrators and the CMFB has its top plate on the summing node or
+       gate side.
      - The benches themselves.
-     - Not run yet.
+     - Read in full after the change. The OTA cell carries no loads of its
+       own, because LVS refuses them in the drawn core (design notes, 3.2).
    * - LR-8
      - The start-up time cannot exceed zero.
      - medium
-     - Not made yet.
-     - bias_startup with two OTAs and a 1 us ramp.
-     - Not run yet.
+     - startup.sp loads the bias with two clocked OTAs, ramps the supply in
+       1 us and counts from 90 % of the supply, with currents averaged over
+       a clock period (design notes, 2.17).
+     - bias_startup at every corner (CI), the start-up-tied-off fault.
+     - CI run of commit 080eebb: 2.06, 2.76 and 1.69 us (tt, ss_cold,
+       ff_hot), met. The tied-off fault reads the whole record.
    * - LR-9
      - The modulator cost 3.4 s of one thread per clock cycle and pole1 12
        minutes.
@@ -227,12 +263,14 @@ results table names.
      - Clock generator with 46 devices instead of 72, shared y1 selects,
        latch without its delayed precharge, trtol 50 and a 40 ns maximum
        step (design notes, 1.10, 1.11 and 2.8). mash_sine records one tone
-       period (design notes, 2.9).
+       period (design notes, 2.9). The pole benches run 48 and 62 cycles
+       with trap, checked against gear at tenfold reltol (2.12), and the
+       extracted core is simulated with merged fingers (3.4).
      - 40-cycle standalone timing run, run minutes in the README.
-     - 2.3 s per cycle at tt with comparator-safe settings. In the CI run
-       of commit 7b3220e pole1 took 9.2 to 10.5 minutes a run and the
-       whole run 61.1 minutes on 8 cores, about 135 on 2 (not met). The
-       trap and gear comparison on pole1 is not run yet.
+     - 2.3 s per cycle at tt, against the 1.2 s asked, listed as
+       modulator_speed. CI run of commit 080eebb: pole1 5.8 to 6.4 minutes a
+       run on the extracted core, the whole run 75.1 minutes on 8 cores,
+       about 135 on 2 (not met).
    * - LR-10
      - Documents disagreed on figures.
      - low

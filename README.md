@@ -29,7 +29,8 @@ holds its bit from then on, while the prediction moves the integrator's
 output.
 
 The blocks below make up the modulator. Leaf cells are xschem schematics,
-the assemblies are hand-written SPICE.
+the assemblies are hand-written SPICE, and the first integrator's core is
+also drawn.
 
 | Block            | File                         | Content                                                      |
 |------------------|------------------------------|--------------------------------------------------------------|
@@ -39,47 +40,62 @@ the assemblies are hand-written SPICE.
 | nyala_clkgen     | cells/nyala_clkgen.sch       | non-overlapping and delayed phases, gap strobes              |
 | nyala_dacsel     | cells/nyala_dacsel.sch       | gates a held bit with a phase for one DAC switch pair        |
 | nyala_tgate      | cells/nyala_tgate.sch        | transmission gate                                            |
-| nyala_int1_core  | netlist/nyala_int1_core.sp   | first integrator with predictive CDS                         |
-| nyala_int2       | netlist/nyala_int2.sp        | second integrator with its E1-forming input                  |
+| nyala_int1_core  | netlist/nyala_int1_core.sp, layout/nyala_int1_core.tcl | first integrator with predictive CDS, drawn and extracted |
+| nyala_int2       | netlist/nyala_int2.sp        | second integrator, and its V1 input network nyala_int2_input |
 | nyala_mash       | netlist/nyala_mash.sp        | the modulator                                                |
 | nyala_combiner   | not built yet                | SystemVerilog combiner                                       |
 
 ## 2 Results
 
-Every figure below comes from transistor-level schematic netlists with
-estimated wire loads, because no layout is drawn yet. All of them were made
-by one `signoff run signoff/nyala.toml` inside `.ci/run`, on a clean clone
-of commit 7b3220e, whose circuits and benches this README describes.
-`make check` leaves every figure in build/signoff/nyala/report.json.
+Every figure below comes from one `signoff run` of each configuration in
+signoff/, made by `.ci/run` on a clean clone of commit 080eebb, whose
+circuits and benches this README describes. The first integrator's core is
+drawn, so pole1 (with its mismatch samples) and settle simulate its
+extracted netlist, capacitance only (section 2.4). The other benches
+simulate schematics, and the modulator, noise and stability benches take
+the core's schematic with wire loads read from its extraction. `make check`
+leaves every figure in build/signoff/nyala/report.json and
+build/signoff/nyala_int1/report.json. Sign-off labels a row "schematic" when
+any cell of its bench is one, so it labels pole1 and settle of
+signoff/nyala.toml that way although their core is the extracted one.
 
 | Row                          | Limit              | tt        | ss_cold   | ff_hot    | Source    |
 |------------------------------|--------------------|-----------|-----------|-----------|-----------|
-| pole_error_int1              | ≤ 2e-4             | 8.64e-6   | 5.27e-6   | 1.11e-4   | schematic |
-| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples at tt | 7.07e-6 to 1.46e-5 | | | schematic |
-| pole_error_int2              | ≤ 2e-4             | 6.29e-5   | 5.61e-5   | 2.28e-4 (missed) | schematic |
-| settling_error               | ≤ 0.05 %           | 0.0091 %  | 0.0036 %  | 0.271 % (missed) | schematic |
-| phase_margin_dm_int1         | ≥ 60°              | 98.5°     | 105.8°    | 96.6°     | schematic |
-| phase_margin_cm_int1         | ≥ 60°              | 95.3°     | 98.5°     | 94.3°     | schematic |
-| phase_margin_dm_int2         | ≥ 60°              | 95.5°     | 102.4°    | 91.7°     | schematic |
-| phase_margin_cm_int2         | ≥ 60°              | 92.1°     | 96.3°     | 90.4°     | schematic |
-| bias_startup                 | ≤ 10 µs            | 0 µs      | 0 µs      | 0 µs      | schematic |
-| noise_in_band (85 °C)        | ≤ 16 µV rms        | 11.57 µV  | 11.04 µV  | 12.13 µV  | .noise estimate, schematic |
-| transistor_cancellation      | ≤ 0.1              | 0.0036    | 0.0027    | 0.0081    | schematic |
-| transistor_sndr              | ≥ 78 dB, tt only   | 86.19 dB  |           |           | schematic |
-| power                        | ≤ 0.6 mW, tt only  | 0.208 mW  |           |           | schematic |
+| pole_error_int1              | ≤ 2e-4             | 3.18e-5   | 2.09e-5   | 5.12e-5   | extracted |
+| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples at tt | 3.16e-5 to 3.23e-5 | | | extracted |
+| pole_error_int2              | ≤ 2e-4             | 2.57e-5   | 1.21e-5   | 1.96e-5   | schematic |
+| settling_error               | ≤ 0.05 %           | 0.0005 %  | 0.0147 %  | 0.0005 %  | extracted |
+| settling_error_extracted     | ≤ 0.05 %           | 0.0005 %  | 0.0147 %  | 0.0005 %  | extracted, nyala_int1 |
+| phase_margin_dm_int1         | ≥ 60°              | 95.3°     | 104.5°    | 93.5°     | schematic |
+| phase_margin_cm_int1         | ≥ 60°              | 92.0°     | 93.6°     | 91.5°     | schematic |
+| phase_margin_dm_int2         | ≥ 60°              | 91.5°     | 99.3°     | 88.6°     | schematic |
+| phase_margin_cm_int2         | ≥ 60°              | 88.8°     | 91.4°     | 89.9°     | schematic |
+| bias_startup                 | ≤ 10 µs            | 2.06 µs   | 2.76 µs   | 1.69 µs   | schematic |
+| noise_in_band (85 °C)        | ≤ 16 µV rms        | 12.14 µV  | 11.56 µV  | 12.78 µV  | .noise estimate, schematic |
+| transistor_cancellation      | ≤ 0.1              | 0.0041    | 0.0031    | 0.0065    | schematic |
+| transistor_sndr              | ≥ 78 dB, tt only   | 91.08 dB  |           |           | schematic |
+| power                        | ≤ 0.6 mW, tt only  | 0.195 mW  |           |           | schematic |
 | sndr, sndr_peak              | ≥ 78 dB, 82 dB     | model not built yet | | | model |
 | model_agreement              | ≤ 1 % of full scale | model not built yet | | | model |
 | logic rows (six)             | 0 failures, slack ≥ 0 | combiner not built yet | | | RTL |
 
-The modulator benches also print figures that no row judges. In mash_dc
-(held 0.2113 V input, 400 cycles after 20 of warm-up) stage 1's mean output
-differed from the input by -0.62 % at every corner (the 400-cycle mean
-resolves 0.6 %), and the bit that int1's DAC used differed from the
-recorded y1 in no cycle at any corner. Its chunks were rerun 3 times at tt,
-13 at ss_cold and 14 at ff_hot, and those of mash_sine 9 times. In
-mash_sine int1 peaked at 0.250 V and int2 at 0.163 V differential. The rows
-that are not met, and the parts not built yet, stand in signoff/pending
-with their figures, and CI prints that list after every run.
+The drawn core also passes DRC and LVS in its own configuration
+(signoff/nyala_int1.toml), and the planted unit-capacitor fault fails its
+LVS (section 2.5). The benches print more figures that no row judges. The output common
+mode lies within 10 mV of vcm (0.540 to 0.552 V in pole1 and settle). The
+smallest Vds − Vdsat of an output stack device at pole1's holds is 47.2,
+39.5 and 50.1 mV (tt, ss_cold, ff_hot) and at pole2's 49.2, 41.3 and
+69.6 mV, against the 50 mV that the design review asks (listed as
+stack_headroom). pole1's prediction at the end of phase 1 misses the next
+result by 2.7 to 4.7 % of a 50 mV step (listed as predictor_check). In
+mash_dc (held 0.2113 V input, 400 cycles after 20 of warm-up) stage 1's
+mean output differed from the input by -0.62 % at every corner (the
+400-cycle mean resolves 0.6 %), and the bit that int1's DAC used differed
+from the recorded y1 in no cycle. The chunks of mash_dc were rerun 1, 0 and
+3 times (tt, ss_cold, ff_hot), those of mash_sine twice. In mash_sine int1
+peaked at 0.249 V and int2 at 0.163 V differential. The rows that are not
+met, and the parts not built yet, stand in signoff/pending with their
+figures, and CI prints that list after every run.
 
 ### 2.1 Whole-modulator transients
 
@@ -98,43 +114,85 @@ The modulator benches run with reltol 2e-4, trtol 50 and chgtol 3e-15 and a
 otherwise decided inputs of 10 mV the wrong way (design notes, 2.8). A
 record of two tone periods would take about 90 minutes of one thread, so
 mash_sine records one tone period of 1024 cycles, with the tone in bin 1 and
-the noise read in bins 3 and 4 (design notes, 2.9).
+the noise read in bins 3 and 4 (design notes, 2.9). The pole benches
+integrate with trap, which at tt stayed within 0.4 % of gear with tenfold
+reltol (design notes, 2.12).
 
 ### 2.2 Simulation cost
 
-A standalone 40-cycle ngspice run of the netlists of commit fd443a0 at tt,
-on one thread with other runs sharing the machine, needed 228 accepted time
-points and 2.3 s per clock cycle with these settings. The same run of the
-first cut (commit 94abbf5) needed 321 points and 3.4 s with reltol 2e-4,
-trtol 30 and a 10 ns maximum step. The clock
-generator and the DAC selects now hold 42 fewer devices (design notes,
-1.10 and 1.11).
-
-The run times below are each run's own wall time in the CI run of section
-2.3, from the first to the last file that it wrote, while eight runs shared
-the machine. Each run uses one ngspice thread, so this is close to its CPU
-time.
+The modulator needs about 2.3 s of one thread per clock cycle at tt, with
+about 230 accepted time points per cycle (a 40-cycle standalone run of
+commit fd443a0), and mash_sine took 3.2 s per cycle in the CI run of
+section 2.5, with the machine shared. The run times below are each run's
+own wall time in that CI run, from the first to the last file that it
+wrote, while up to eight runs shared the machine. Each run uses one ngspice
+thread, so this is close to its CPU time.
 
 | Bench     | Runs                         | Minutes per run | Minutes in all |
 |-----------|------------------------------|-----------------|----------------|
-| mash_sine | tt                           | 42.9            | 42.9           |
-| mash_dc   | tt, ss_cold, ff_hot          | 17.2 to 22.9    | 59.7           |
-| pole1     | three corners and 8 samples  | 9.2 to 10.5     | 109.7          |
-| pole2     | three corners                | 9.8 to 10.1     | 29.8           |
-| noise     | three corners at 85 °C       | 0.6 to 7.4      | 8.7            |
-| stability | three corners                | 2.2 to 3.3      | 7.8            |
-| settle    | three corners                | 1.7 to 1.8      | 5.2            |
-| startup   | three corners                | under 0.1       | 0.1            |
+| mash_sine | tt                           | 55.6            | 55.6           |
+| mash_dc   | tt, ss_cold, ff_hot          | 23.0 to 26.4    | 72.6           |
+| pole1     | three corners and 8 samples  | 5.8 to 6.4      | 67.6           |
+| pole2     | three corners                | 6.4 to 6.7      | 19.5           |
+| settle    | three corners in each configuration | 4.5 to 5.4 | 29.8         |
+| stability | three corners                | 3.4 to 5.1      | 12.0           |
+| noise     | three corners at 85 °C       | 1.0 to 1.4      | 3.4            |
+| startup   | three corners                | under 0.1       | 0.2            |
 
-### 2.3 CI time
+### 2.3 Crossings
 
-The clean-clone `.ci/run` of commit 7b3220e, with an empty HOME, took
-61 min 8 s of wall time on 8 cores and 263.3 min of user CPU time, and
-ended in SIGNOFF OPEN with 178 tests passed. The sign-off's spec check took
-3637 s of it, because mash_sine started only after 18 minutes, when the
-pole benches had left cores free. An earlier clean-clone run of commit
-1c360e7 gave the same figures in 66 min 38 s. On 2 cores the run would need
-about 135 minutes, beyond CI's two hours, so the pole benches must become
+`make crossings` runs the shortest bench of each block at five crossings of
+the supply, temperature and passive ranges, on the schematic (the
+configuration is crossings/crossings.toml). Its run of commit 0b2d2b9, with
+the latch and clock-generator wire loads added, met every row at every
+crossing, while the stack margin stayed below 50 mV at four of them.
+
+| Row                  | ss, 0 °C, 1.32 V | ff, 85 °C, 1.08 V | ss, 85 °C, 1.08 V | ss, 0 °C, 1.08 V, bcs | ff, 85 °C, 1.32 V, wcs |
+|----------------------|------------------|-------------------|-------------------|-----------------------|------------------------|
+| pole_error_int1      | 6.35e-6          | 5.49e-6           | 6.94e-6           | 4.32e-6               | 5.73e-6                |
+| pole_error_int2      | 3.84e-5          | 2.20e-5           | 2.31e-5           | 1.56e-5               | 1.74e-5                |
+| settling_error       | 0.0012 %         | 0.0006 %          | 0.0036 %          | 0.0001 %              | 0.0009 %               |
+| smallest phase margin | 88.8°           | 91.0°             | 90.8°             | 91.3°                 | 89.5°                  |
+| bias_startup         | 2.18 µs          | 2.08 µs           | 2.81 µs           | 2.75 µs               | 3.56 µs                |
+| output_cm_v (settle) | 0.553 V          | 0.541 V           | 0.549 V           | 0.552 V               | 0.541 V                |
+| stack margin int1    | 40.5 mV          | 46.4 mV           | 48.2 mV           | 42.4 mV               | 58.5 mV                |
+| stack margin int2    | 42.2 mV          | 61.7 mV           | 48.5 mV           | 42.7 mV               | 65.9 mV                |
+
+### 2.4 First integrator's core
+
+The core is drawn by one Magic Tcl script (layout/nyala_int1_core.tcl) with
+the kit's device generators. Its 48 capacitor units of 0.75 pF form one
+common-centroid array, point-symmetric between the two sides, in a ring of
+32 dummies, with every top plate on the summing node side. The input pair is
+a cross-coupled quad, and the current sources and cascodes are
+interdigitated with dummies at their ends. `make layout` writes the GDS into
+build/ and the picture below. It covers 0.148 mm².
+
+![Layout of nyala_int1_core](doc/nyala_int1_core_layout.png)
+
+Sign-off's extraction is simulated with each device's fingers merged back
+into one instance (layout/merge_fingers.py), because 328 separate fingers
+made pole1 on the core run more than twice as long (design notes, 3.4). The
+extraction puts about 110 fF on each OTA input, 225 fF on each summing
+node, 360 fF on each output and 110 to 125 fF on each folding node, and
+netlist/nyala_int1_core_wires.inc carries these as the wire loads of the
+core's schematic. `layout/rule_check.py` measures LU.b and the wide-metal
+spacing rules on the GDS in `make check` and found no violation.
+
+### 2.5 CI time
+
+The clean-clone `.ci/run` of commit 080eebb, with an empty HOME, took
+75 min 6 s of wall time on 8 cores and 261.8 min of user CPU time, and 245
+tests passed. The modulator's configuration ended in SIGNOFF OPEN after a
+68-minute sign-off, in which mash_sine, the longest bench, started 13
+minutes after the first run. The core's configuration passed lock, DRC, LVS,
+extraction and its settle row, but its planted fault was refused, because
+the fault's build ran the extractor, which does not accept a layout that
+fails LVS. Commit e6220a9 builds only the GDS for that fault and changes
+nothing else. On a clean clone of it, `make netlists layout test`, the rule
+check and `signoff run signoff/nyala_int1.toml` ended in SIGNOFF PASS (the
+fault caught) in about 7 minutes. On 2 cores the whole run would need about
+135 minutes, beyond CI's two hours, so the modulator benches must become
 cheaper before the project moves to a smaller machine (design review,
 LR-9).
 
@@ -142,7 +200,8 @@ LR-9).
 
 Two commands cover the work. `make sim` runs the whole modulator at the
 typical corner and prints its SNDR, power and integrator peaks. `make check`
-netlists every schematic, runs the tests of the measurement code and then
+netlists every schematic, draws and extracts the core, runs the tests of
+the measurement code and the project's rule check of the layout, and then
 `signoff run` on every configuration in signoff/. CI calls `make check`
 through `.ci/run`, which installs the Python packages it needs and prints
 signoff/pending at the end.
@@ -150,26 +209,33 @@ signoff/pending at the end.
 The project needs the `signoff` command, which judges every row of the
 specification at every corner. Only its last line, SIGNOFF PASS, is a
 sign-off. SIGNOFF OPEN means that everything still failing stands in
-signoff/pending. It also needs xschem, ngspice 45 and the IHP SG13G2 PDK under
-$PDK_ROOT, and Python 3 with numpy, scipy and pytest.
+signoff/pending. It also needs xschem, ngspice 45, Magic, netgen and the
+IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, pytest and
+klayout.
 
-Two make targets run outside CI and their results are recorded here and in
-the design review. `make chunk_check` compares a 64-cycle modulator run at
-tt with the same run split into two chunks. `make alt_y1` drives int2 with a
-forced y1 pattern and shows which pairing of y1 and V1 its step follows.
-On commit 1c360e7 at tt, whose circuits are those of commit 7b3220e, it
-fitted int2's step with 0.19 mV rms for the designed pairing and 59.6 mV
-for the pairing one cycle off, with gains of 0.166 on y1 Vref and -0.501
-on V1 against 1/6 and -1/2.
+Four make targets run outside CI, and their results are recorded here and
+in the design review. `make chunk_check` compares a 64-cycle modulator run
+at tt with the same run split into two chunks. `make alt_y1` drives int2
+with a forced y1 pattern and shows which pairing of y1 and V1 its step
+follows. On commit 1c360e7 at tt it fitted int2's step with 0.19 mV rms for
+the designed pairing and 59.6 mV for the pairing one cycle off, with gains
+of 0.166 on y1 Vref and -0.501 on V1 against 1/6 and -1/2. `make crossings`
+gives the table of section 2.3. `make fault_y1_select` runs mash_dc at the
+three corners on a copy whose int2 y1 selects are tied off. On a copy of
+the tree between commits 0b2d2b9 and 5b498b0, e1_leak read 1.401, 1.402
+and 1.397 (tt, ss_cold, ff_hot) against the 0.1 limit, so
+transistor_cancellation fails at every corner as it must.
 
 ## 4 Repository
 
-| Folder   | Content                                                        |
-|----------|----------------------------------------------------------------|
-| cells    | xschem leaf schematics, netlisted into build/ by make           |
-| netlist  | SPICE assemblies                                               |
-| benches  | ngspice decks, command benches and their post scripts          |
-| model    | measurement code used by the post scripts                      |
-| signoff  | sign-off configuration, the locked limits and the pending list |
-| tests    | pytest of the measurement code, planted faults                 |
-| doc      | design review table and design notes                           |
+| Folder    | Content                                                        |
+|-----------|----------------------------------------------------------------|
+| cells     | xschem leaf schematics, netlisted into build/ by make           |
+| netlist   | SPICE assemblies, wire loads of the drawn core                  |
+| layout    | Magic Tcl script of the core, finger merge, own rule check      |
+| benches   | ngspice decks, command benches and their post scripts          |
+| model     | measurement code used by the post scripts                      |
+| signoff   | sign-off configurations, the locked limits and the pending list |
+| crossings | configuration of the crossings run                              |
+| tests     | pytest of the measurement code, planted faults                 |
+| doc       | design review table, design notes, layout picture               |
