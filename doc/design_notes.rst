@@ -305,6 +305,19 @@ while the block was designed.
    script judges the core and injector currents averaged over one clock
    period, and counts from the supply reaching 90 %.
 
+2.18 Breakpoint written twice
+   The tenfold-reltol pole1 run wrote one time point twice at wrdata's
+   precision, and the post script stopped on a time axis that did not
+   increase. The reader keeps the first of two equal time points and still
+   refuses a decreasing one.
+
+2.19 Leaf netlists lost from the Makefile
+   An edit of the Makefile's netlist section dropped the pattern rule that
+   netlists the xschem cells. Every local build still had the netlists, so
+   only the clean-clone CI run found it (no rule to make
+   build/nyala_bias.spice). The rule is back, and a clean clone built the
+   netlists and the layout before the next CI run.
+
 3 Layout
 --------
 
@@ -351,3 +364,9 @@ while the block was designed.
    that a GDS was written. `make layout` is a phony target, because a
    folder of that name exists and would otherwise leave the planted fault's
    GDS unchanged.
+
+3.6 Planted capacitor fault refused by the extractor
+   The fault's build ran `make layout`, which also extracts the core for
+   simulation, and the extractor refuses a layout that does not match its
+   schematic. Sign-off counted the failed build as no catch. The fault now
+   rebuilds only the GDS, and its LVS fails as it must.
