@@ -11,7 +11,8 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists layout test sim check chunk_check alt_y1 crossings fault_y1_select clean
+.PHONY: all netlists layout test sim check logic flow chunk_check alt_y1 crossings fault_y1_select \
+        combiner_mash_dc sndr_sweep plots clean
 
 all: netlists
 
@@ -68,6 +69,50 @@ doc/nyala_int1_core_layout.png: build/nyala_int1_core.gds layout/plot_layout.py
 build/nyala_int1_core_merged.spice: build/nyala_int1_core.gds layout/merge_fingers.py netlists
 	signoff extract layout/extract.toml nyala_int1_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/nyala_int1_core.spice $@
+
+# ----------------------------------------------------------------------------
+# Combiner
+# ----------------------------------------------------------------------------
+# the self-checking and reset benches in Icarus
+logic:
+	$(PYTHON) tb/logic_bench.py
+
+# the stock OpenROAD flow, results in build/flow
+flow:
+	$(PYTHON) tb/logic_flow.py
+
+# the model's case of the combiner bench, committed with its generator
+tests/cases/combiner_model.txt: tb/make_cases.py model/mash.py
+	$(PYTHON) tb/make_cases.py
+
+# Outside CI: about 25 minutes of mash_dc at tt, then its bits as the
+# combiner bench's second case
+combiner_mash_dc: netlists
+	signoff sim signoff/nyala.toml mash_dc --corner tt --samples 0 --out build/mash_dc
+	$(PYTHON) tb/mash_dc_case.py build/mash_dc/spec/mash_dc/tt/mash_dc_record.npz
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Outside CI: the model's SNDR against input amplitude at each corner, from
+# that corner's own model bench run
+SWEEP         := build/sweep
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sndr_sweep: netlists build/nyala_int1_core_merged.spice
+	@set -e; for corner in $(SWEEP_CORNERS); do \
+	    signoff sim signoff/nyala.toml model --corner $$corner --samples 0 \
+	        --out $(SWEEP)/$$corner; done
+	$(PYTHON) model/sweep.py \
+	    $(foreach corner,$(SWEEP_CORNERS),$(SWEEP)/$(corner)/spec/model/$(corner)/model_parameters.json) \
+	    --csv $(SWEEP)/sndr_amplitude.csv --png $(SWEEP)/sndr_amplitude.png
+
+# Outside CI: the datasheet's plots from a sign-off run folder (RUN) and the
+# sweep above
+RUN ?= build/signoff/nyala
+
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --sweep $(SWEEP)/sndr_amplitude.csv --out doc
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import VREF, edges, sample_at
+from model.measure import SAMPLE_BEFORE_EDGE, START_UP, VREF, edges, sample_at
 from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 # Sign convention, from the wiring of nyala_int2: vod = outp - outn,
@@ -21,9 +21,6 @@ from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 CYCLES = 40
 WARM_UP = 8
-SAMPLE_BEFORE_EDGE = 2e-9
-# the clock generator may pulse a phase while the supply settles at t = 0
-START_UP = 100e-9
 # a sampled y1 closer than this share of its swing to mid-level is mid-edge
 BIT_MARGIN = 0.25
 

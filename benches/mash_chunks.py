@@ -72,10 +72,27 @@ MEASURED = {
     "vod2": ("v(xmash.v2p)", "v(xmash.v2n)", 1.0),
     "ph1":  ("v(xmash.p1)", None, 1.0),
     "ph2":  ("v(xmash.p2)", None, 1.0),
+    "clk":  ("v(clk)", None, 1.0),
     "q1":   ("v(y1)", None, 1.0),
     "q2":   ("v(y2)", None, 1.0),
     "isup": ("i(vsup)", None, -1.0),
 }
+
+
+@dataclass(frozen=True)
+class Top:
+    """What a chunk deck puts around the cells: netlists, sources and columns."""
+    netlists: tuple
+    sources: Path
+    measured: dict
+
+
+def bench_top(netlists=None, sources=None, measured=None):
+    """A Top whose parts left out are the whole modulator's."""
+    return Top(tuple(NETLISTS if netlists is None else netlists),
+               Path(SOURCES if sources is None else sources),
+               dict(MEASURED if measured is None else measured))
+
 
 FATAL = ("timestep too small", "singular matrix", "aborted", "simulation interrupted",
          "no such vector", "fatal", "error")
@@ -366,14 +383,15 @@ def ic_lines(voltages, fixed, per_line=4):
 # Decks
 # ----------------------------------------------------------------------------
 
-def assemblies(netlist):
+def assemblies(netlist, netlists=None):
     """The hand-written netlists that the cell netlist does not already hold.
     Sign-off puts the drawn core's extracted netlist among the cells, and
     that one must stand, so the schematic's copy is left out."""
+    netlists = NETLISTS if netlists is None else netlists
     text = Path(netlist).read_text(errors="replace")
     defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text,
                                                    re.IGNORECASE | re.MULTILINE)}
-    return [path for path in NETLISTS if path.stem.lower() not in defined]
+    return [path for path in netlists if Path(path).stem.lower() not in defined]
 
 
 def header_has_gear(header_path):
@@ -383,8 +401,9 @@ def header_has_gear(header_path):
 
 
 def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
-               ic=(), gear_in_header=True, raw_name="chunk.raw", options=OPTIONS):
+               ic=(), gear_in_header=True, raw_name="chunk.raw", options=OPTIONS, top=None):
     """The ngspice deck of one chunk."""
+    top = top or bench_top()
     stop = (chunk.stop - chunk.start) * tper
     options = options if gear_in_header else options + " method=gear"
     lines = [
@@ -393,8 +412,8 @@ def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
         f".include {netlist}",
         "* clock delay that continues the unsplit clock at this chunk's start",
         f".param tclk={number(clock_delay(chunk.start, tper))}",
-        *[f".include {path}" for path in assemblies(netlist)],
-        f".include {SOURCES}",
+        *[f".include {path}" for path in assemblies(netlist, top.netlists)],
+        f".include {top.sources}",
         f".options {options}",
         "",
         "* input",
@@ -437,11 +456,11 @@ def run_ngspice(deck_path):
     return None
 
 
-def chunk_record(raw, chunk, tper):
+def chunk_record(raw, chunk, tper, measured=None):
     """Measured columns of one chunk on the global time axis."""
     local = raw.column("time")
     columns = {"scale": local + chunk.start * tper}
-    for name, (plus, minus, sign) in MEASURED.items():
+    for name, (plus, minus, sign) in (MEASURED if measured is None else measured).items():
         values = raw.column(plus).copy()
         if minus is not None:
             values = values - raw.column(minus)
@@ -495,13 +514,14 @@ def split_point(start, stop, stopped_periods):
 
 
 def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-              gear, steps=MAX_STEPS, log=sys.stderr, options=OPTIONS):
+              gear, steps=MAX_STEPS, log=sys.stderr, options=OPTIONS, top=None):
     """Run one chunk with each of steps in turn until one completes.
 
     Returns (record, .ic lines of its end, attempts that stopped). Raises
     ChunkStopped when every step stops. The log of a stopped attempt is
     kept as chunkNNN_fromSTART_failed_STEP.log.
     """
+    top = top or bench_top()
     stop = (chunk.stop - chunk.start) * tper
     reason, earliest = None, None
     for attempt, max_step in enumerate(steps):
@@ -510,7 +530,7 @@ def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_
         raw_path = directory / f"{stem}.raw"
         raw_path.unlink(missing_ok=True)
         deck = chunk_deck(title, chunk, tper, input_lines, env["header"], env["netlist"],
-                          max_step, ic, gear, raw_path.name, options)
+                          max_step, ic, gear, raw_path.name, options, top)
         deck_path.write_text(deck)
         began = time.monotonic()
         reason = run_ngspice(deck_path)
@@ -530,7 +550,8 @@ def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_
                   file=log, flush=True)
             voltages = raw.voltages()
             fixed = source_fixed_nodes(deck, fixed_text)
-            return chunk_record(raw, chunk, tper), ic_lines(voltages, fixed), attempt
+            return (chunk_record(raw, chunk, tper, top.measured), ic_lines(voltages, fixed),
+                    attempt)
         stopped = stop_time(reason)
         if stopped is not None:
             earliest = stopped if earliest is None else min(earliest, stopped)
@@ -560,22 +581,25 @@ def environment():
 
 
 def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYCLES,
-             log=sys.stderr):
+             log=sys.stderr, netlists=None, sources=None, measured=None):
     """Simulate 0..total_periods clock periods in chunks.
 
     input_lines(start_periods) gives the deck lines of the input for a chunk
-    that starts at that global time. Returns the record (dict of global
-    time "scale" and the MEASURED columns) and the number of reruns.
+    that starts at that global time. netlists, sources and measured replace
+    the whole modulator's NETLISTS, SOURCES and MEASURED for another top.
+    Returns the record (dict of global time "scale" and the measured
+    columns) and the number of reruns.
     """
+    top = bench_top(netlists, sources, measured)
     env = env or environment()
     directory = Path(env["dir"])
     directory.mkdir(parents=True, exist_ok=True)
-    tper = source_period()
+    tper = source_period(top.sources)
     gear = header_has_gear(env["header"])
     if not gear:
         print(f"note: {env['header']} sets no method=gear; the chunk decks set it",
               file=log)
-    fixed_text = SOURCES.read_text()
+    fixed_text = top.sources.read_text()
     pieces = [(chunk.start, chunk.stop) for chunk in plan_chunks(total_periods, chunk_cycles)]
 
     parts, ic, reruns, splits = [], (), 0, 0
@@ -586,7 +610,7 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
         try:
             record, ic_next, attempts = run_chunk(
                 title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log)
+                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log, top=top)
         except ChunkStopped as stopped:
             reruns += STEPS_BEFORE_SPLIT
             at = None if stopped.stopped_at is None else stopped.stopped_at / tper
@@ -599,12 +623,12 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
             try:
                 record, ic_next, attempts = run_chunk(
                     title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log)
+                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log, top=top)
             except ChunkStopped:
                 reruns += len(MAX_STEPS) - STEPS_BEFORE_SPLIT
                 record, ic_next, attempts = run_chunk(
                     title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                    gear, (LAST_STEP,), log, LAST_OPTIONS)
+                    gear, (LAST_STEP,), log, LAST_OPTIONS, top)
         reruns += attempts
         ic = ic_next
         parts.append(record)

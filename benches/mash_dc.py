@@ -3,20 +3,27 @@
 # mash_dc.py  whole modulator at a held input: E1 cancellation
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mash_chunks  # noqa: E402
+from combiner_replay import replay  # noqa: E402
 from mash_samples import y1_dac_mismatches  # noqa: E402
-from model.measure import e1_leak  # noqa: E402
+from model.measure import combine, e1_leak  # noqa: E402
 
 WARMUP = 20
 RECORD = 400
-# periods after the record that cycle_samples needs for the last cycle's bits
-TAIL = 2
+# periods after the record for the last cycle's bits and the combiner's
+# code of it, which leaves the RTL three falling clk edges later
+TAIL = 4
+# the combiner's code of cycle n leaves at the clk fall after cycle n + 3
+COMBINER_LATENCY = 3
 # no simple fraction of Vref, so stage 1 has no short pattern
 INPUT_V = 0.2113
 
@@ -32,16 +39,37 @@ def input_lines(start_periods):
     ]
 
 
+def combiner_codes(data, samples, vdd, directory):
+    """The combiner RTL's code of each cycle of cycle_samples, from the record.
+
+    Element n is the code that combine(y1, y2)[n] forms, or 0 where the RTL
+    gave none.
+    """
+    codes, times = replay(data["scale"], data["clk"], data["q1"], data["q2"], vdd, directory)
+    ends = samples["t_end"]
+    cycle = np.searchsorted(ends, times) - 1 - COMBINER_LATENCY
+    by_cycle = np.zeros(len(ends), dtype=int)
+    inside = (cycle >= 0) & (cycle < len(ends))
+    by_cycle[cycle[inside]] = codes[inside]
+    return by_cycle
+
+
 def figures(data, samples, vdd, record):
     """Figures of a record; raises ValueError."""
     if len(samples["v1"]) < WARMUP + record:
         raise ValueError(f"{len(samples['v1'])} cycles in the record, need {WARMUP + record}")
     window = slice(WARMUP, WARMUP + record)
+    directory = Path(os.environ.get("SIGNOFF_DIR", ".")) / "combiner"
+    rtl = combiner_codes(data, samples, vdd, directory)[WARMUP:WARMUP + record - 1]
+    if np.any(rtl == 0):
+        raise ValueError(f"the combiner RTL gave no code for {np.sum(rtl == 0)} record cycles")
+    model = combine(samples["y1"][window], samples["y2"][window])
     leak = e1_leak(samples["v1"][window], samples["y1"][window], samples["y2"][window],
-                   u=INPUT_V, v2=samples["v2"][window])
+                   u=INPUT_V, v2=samples["v2"][window], y=rtl)
     mean_output = 0.5 * samples["y1"][window].mean()
     return {
         "e1_leak": f"{leak:.4f}",
+        "combiner_differences": str(int(np.count_nonzero(rtl != model))),
         "stage1_mean_v": f"{mean_output:.4f}",
         "stage1_mean_error_pct": f"{100 * (mean_output - INPUT_V) / INPUT_V:.3f}",
         "v1_peak_v": f"{abs(samples['v1'][window]).max():.4f}",

@@ -4,11 +4,8 @@
 
 import numpy as np
 
-from model.measure import edges, sample_at
+from model.measure import SAMPLE_BEFORE_EDGE, START_UP, edges, sample_at
 
-SAMPLE_BEFORE_EDGE = 2e-9
-# the clock generator may pulse a phase while the supply settles at t = 0
-START_UP = 100e-9
 
 
 def cycle_samples(data, vdd):

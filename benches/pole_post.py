@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import edges, pole_error_fit, sample_at
+from model.measure import phase_ends, pole_error_fit, sample_at
 from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 # hold segments and predictor-checked ramp cycles of each deck's schedule
@@ -17,18 +17,11 @@ SCHEDULES = {
     "pole1": {"holds": [(9, 21), (36, 48)], "ramps": [(1, 6), (22, 33)]},
     "pole2": {"holds": [(9, 28), (42, 62)], "ramps": []},
 }
-SAMPLE_BEFORE_EDGE = 2e-9
-# the clock generator may pulse a phase while the supply settles at t = 0
-START_UP = 100e-9
 # A missing predictor misses by the whole step and an inverted one by twice
 # it. A working one misses by the OTA's finite-gain error of phase 1, about
 # 0.5 % of the output level, which the stored error on Cc then cancels.
 PREDICTOR_TOLERANCE = 0.10
 STACK = ("m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11")
-
-
-def phase_ends(t, phase):
-    return edges(t, phase, 0.5 * max(phase), falling=True, after=START_UP) - SAMPLE_BEFORE_EDGE
 
 
 def predictor_error(predicted, results, cycles):

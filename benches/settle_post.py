@@ -7,30 +7,27 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.measure import edges, sample_at, settling_error_pct
+from model.measure import phase_ends, sample_at, settling_error_pct
 from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
 STEP_CYCLE = 10
-SAMPLE_BEFORE_EDGE = 2e-9
-# the clock generator may pulse a phase while the supply settles at t = 0
-START_UP = 100e-9
 
 
-def phase_ends(path, name="vod"):
-    data = read_wrdata(path, [name, "phase_end"])
+def integration_ends(path, names=("vod",)):
+    """Each named vector at the ends of the first STEP_CYCLE + 1 integration phases."""
+    data = read_wrdata(path, [*names, "phase_end"])
     t = data["scale"]
-    ends = edges(t, data["phase_end"], 0.5 * max(data["phase_end"]), falling=True,
-                 after=START_UP)
-    if len(ends) < STEP_CYCLE + 1:
-        raise ValueError(f"{path}: {len(ends)} integration phases, need {STEP_CYCLE + 1}")
-    return sample_at(t, data[name], ends[:STEP_CYCLE + 1] - SAMPLE_BEFORE_EDGE)
+    instants = phase_ends(t, data["phase_end"])
+    if len(instants) < STEP_CYCLE + 1:
+        raise ValueError(f"{path}: {len(instants)} integration phases, need {STEP_CYCLE + 1}")
+    return {name: sample_at(t, data[name], instants[:STEP_CYCLE + 1]) for name in names}
 
 
 def main():
     try:
-        normal = phase_ends(run_path("settle_normal.txt"))
-        common = phase_ends(run_path("settle_normal.txt"), "vocm")
-        tenfold = phase_ends(run_path("settle_long.txt"))
+        normal_run = integration_ends(run_path("settle_normal.txt"), ("vod", "vocm"))
+        normal, common = normal_run["vod"], normal_run["vocm"]
+        tenfold = integration_ends(run_path("settle_long.txt"))["vod"]
         error = settling_error_pct(normal[STEP_CYCLE], tenfold[STEP_CYCLE],
                                    normal[STEP_CYCLE - 1])
     except (SpiceDataError, ValueError) as problem:

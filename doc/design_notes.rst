@@ -370,3 +370,42 @@ while the block was designed.
    simulation, and the extractor refuses a layout that does not match its
    schematic. Sign-off counted the failed build as no catch. The fault now
    rebuilds only the GDS, and its LVS fails as it must.
+
+4 Model and combiner
+--------------------
+
+4.1 Bench script shadowed the model package
+   The model's command bench was first written as benches/model.py. Python
+   puts the script's own folder first on its path, so `from model import
+   mash` found the script instead of the package and the bench stopped on
+   a circular import. The script is now benches/model_sndr.py.
+
+4.2 Gain sweep stopped at its first point
+   The .dc sweep of the OTA's output from -0.44 V failed at once (timestep
+   too small at the bias cell), because Newton could not reach a railed
+   stack from the guess of a balanced one. Each sweep now starts at the
+   balanced point and steps outwards by 5 mV, and at tt it reaches
+   +-0.46 V with the gain at 51.1 dB or more.
+
+4.3 Charge equations picked the wrong mode
+   The pole was first taken as the eigenvalue of the cycle map nearest 1.
+   In the plain-integrator limit (a huge Cc) the charge stored on Cc is a
+   mode of its own at exactly 1, and the pole read 0 with a gain error of
+   -1. The integrator is now the mode that passes the most of a step to
+   the output, and a test checks that limit against Cs / (Cf A).
+
+4.4 Replayed codes did not reach the cancellation figure
+   e1_leak took the RTL's codes as a new argument, but an unchanged line
+   still formed the code from y1 and y2, so the replay changed nothing.
+   Lining the codes up one cycle off left the figure at 0.0041, which gave
+   it away. The figure now uses the RTL's codes, and a test feeds it codes
+   that differ from combine's.
+
+4.5 Cancellation figure blind to a delayed output
+   With the RTL's codes lined up one cycle early or late, e1_leak read
+   0.087 and 0.037 on the mash_dc record of tt, both under the 0.1 limit,
+   because a delay of the whole output leaves E1 out of the residual. Only
+   a pairing of y1 with the wrong y2 shows (1.49 with y2 delayed twice).
+   mash_dc therefore also prints combiner_differences, the codes that
+   differ from combine() on the recorded bits, and the combiner's own bench
+   judges its latency.

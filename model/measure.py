@@ -388,7 +388,7 @@ def combine(y1, y2):
     return y1[1:] - np.diff(y2)
 
 
-def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None, v2=None, g2=G2):
+def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None, v2=None, g2=G2, y=None):
     """Regression of the combined output's residual on (1 - z^-1) E1.
 
     E1[n] = vref*y1[n] - v1[n]/g1 is formed from stage 1 alone. The residual
@@ -403,9 +403,19 @@ def e1_leak(v1, y1, y2, vref=VREF, g1=G1, u=None, v2=None, g2=G2):
     to 0.12 for an ideal modulator. With v2, stage 2's state after it has
     taken in E1[n], the error E2[n] = vref*y2[n] - v2[n]/g2 is formed as
     well and (1 - z^-1)^2 E2, one cycle earlier, is a second regressor.
+
+    y, when given, is the combined code from elsewhere (the combiner RTL),
+    aligned with combine(y1, y2); otherwise combine forms it.
     """
     v1 = _vector("v1", v1, minimum=3)
-    y = combine(y1, y2)
+    if y is None:
+        y = combine(y1, y2)
+    else:
+        y = _vector("y", y, minimum=2)
+        if y.size != v1.size - 1:
+            raise ValueError(f"y has {y.size} codes, need {v1.size - 1} for {v1.size} cycles")
+        if not np.all(np.isin(y, (-3.0, -1.0, 1.0, 3.0))):
+            raise ValueError("y must hold only -3, -1, 1 and 3")
     y1 = np.asarray(y1, dtype=float)
     if v1.size != y1.size:
         raise ValueError(f"v1 has {v1.size} samples, y1 has {y1.size}")
@@ -464,3 +474,15 @@ def edges(t, v, threshold, falling=True, after=None):
         if len(instants) == 0:
             raise ValueError(f"no edge after {after:.6g} s")
     return instants
+
+
+# A phase is read this long before its falling edge, after the clock
+# generator's start-up, in which it may pulse while the supply settles.
+SAMPLE_BEFORE_EDGE = 2e-9
+START_UP = 100e-9
+
+
+def phase_ends(t, phase, threshold=None):
+    """Instants just before each falling edge of a phase after start-up."""
+    threshold = 0.5 * np.max(phase) if threshold is None else threshold
+    return edges(t, phase, threshold, falling=True, after=START_UP) - SAMPLE_BEFORE_EDGE

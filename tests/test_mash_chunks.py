@@ -339,7 +339,7 @@ def test_chunk_deck_adds_gear_when_the_header_lacks_it(tmp_path):
 # ----------------------------------------------------------------------------
 
 VECTORS = ["time", "v(xmash.v1p)", "v(xmash.v1n)", "v(xmash.v2p)", "v(xmash.v2n)",
-           "v(xmash.p1)", "v(xmash.p2)", "v(y1)", "v(y2)", "v(vdd)", "v(xmash.m1#int)",
+           "v(xmash.p1)", "v(xmash.p2)", "v(clk)", "v(y1)", "v(y2)", "v(vdd)", "v(xmash.m1#int)",
            "i(vsup)"]
 
 
@@ -379,7 +379,7 @@ def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch):
     assert [step for _, (_, step) in runs] == ["40n", "20n", "13n"] * 2
     assert data["scale"][0] == 0.0 and data["scale"][-1] == pytest.approx(40 * TPER)
     assert np.all(np.diff(data["scale"]) > 0)
-    assert np.allclose(data["vod1"], -0.1) and np.allclose(data["isup"], -1.1)
+    assert np.allclose(data["vod1"], -0.1) and np.allclose(data["isup"], -1.2)
     # the second chunk starts from the first one's last row, without fixed or '#' nodes
     second = (tmp_path / "run" / "chunk001.sp").read_text()
     assert ".ic v(xmash.v1p)=0.1 " in second

@@ -44,6 +44,8 @@ def record(v1_values, y1_bits, y2_bits, cycles=CYCLES):
         "vod2": np.zeros_like(t),
         "ph1": ph1,
         "ph2": ph2,
+        # clk falls before phase 1 ends, as in nyala_clkgen, and so before y2 moves
+        "clk": square(t, -1.0, 0.49),
         "q1": np.where(q1 > 0, VDD, 0.0),
         "q2": np.where(q2 > 0, VDD, 0.0),
     }
@@ -135,7 +137,7 @@ def test_y1_dac_mismatches_known_answer():
 # mash_dc reports the mismatches and fails on them
 # ----------------------------------------------------------------------------
 
-def dc_run(monkeypatch, capsys, flips):
+def dc_run(monkeypatch, capsys, flips, folder):
     import mash_chunks
     import mash_dc
 
@@ -154,17 +156,20 @@ def dc_run(monkeypatch, capsys, flips):
 
     monkeypatch.setattr(mash_chunks, "simulate", simulate)
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = mash_dc.main(["--cycles", "6"])
     out = capsys.readouterr()
     figures = dict(line.split(" = ") for line in out.out.splitlines())
     return status, figures, out.err
 
 
-def test_mash_dc_prints_its_figures(monkeypatch, capsys):
-    status, figures, _ = dc_run(monkeypatch, capsys, [])
+def test_mash_dc_prints_its_figures(monkeypatch, capsys, tmp_path):
+    status, figures, _ = dc_run(monkeypatch, capsys, [], tmp_path)
     assert status == 0
-    assert set(figures) == {"e1_leak", "stage1_mean_v", "stage1_mean_error_pct", "v1_peak_v",
-                            "v2_peak_v", "y1_dac_mismatches", "chunk_reruns"}
+    assert set(figures) == {"e1_leak", "combiner_differences", "stage1_mean_v",
+                            "stage1_mean_error_pct", "v1_peak_v", "v2_peak_v",
+                            "y1_dac_mismatches", "chunk_reruns"}
+    assert figures["combiner_differences"] == "0"
     assert figures["y1_dac_mismatches"] == "0"
     assert figures["chunk_reruns"] == "2"
     mean = float(figures["stage1_mean_v"])
@@ -172,9 +177,10 @@ def test_mash_dc_prints_its_figures(monkeypatch, capsys):
         100 * (mean - 0.2113) / 0.2113, abs=0.05)
 
 
-def test_mash_dc_fails_after_printing_when_a_dac_used_another_bit(monkeypatch, capsys):
+def test_mash_dc_fails_after_printing_when_a_dac_used_another_bit(monkeypatch, capsys,
+                                                                 tmp_path):
     # cycles 21 and 23 lie in the record (20 warm-up cycles), cycle 3 does not
-    status, figures, err = dc_run(monkeypatch, capsys, [3, 21, 23])
+    status, figures, err = dc_run(monkeypatch, capsys, [3, 21, 23], tmp_path)
     assert status != 0
     assert figures["y1_dac_mismatches"] == "2"
     assert "e1_leak" in figures

@@ -430,3 +430,18 @@ def test_edges_drop_start_up_edges():
     assert np.allclose(measure.edges(t, v, 0.6, after=1.5), [3.0], atol=2e-3)
     with pytest.raises(ValueError):
         measure.edges(t, v, 0.6, after=3.5)
+
+
+def test_e1_leak_takes_the_combiner_codes_when_given():
+    run = held_run()
+    v1, y1, y2, w = run["v1"], run["y1"], run["y2"], run["w"]
+    own = e1_leak(v1, y1, y2, u=U_HELD, v2=w)
+    assert e1_leak(v1, y1, y2, u=U_HELD, v2=w, y=combine(y1, y2)) == own
+    paired_off = np.r_[combine(y1[1:], y2[:-1]), 1]
+    assert e1_leak(v1, y1, y2, u=U_HELD, v2=w, y=paired_off) > 1.2
+    with pytest.raises(ValueError):
+        e1_leak(v1, y1, y2, y=combine(y1, y2)[:-1])
+    garbled = combine(y1, y2).astype(float)
+    garbled[5] = 0
+    with pytest.raises(ValueError):
+        e1_leak(v1, y1, y2, y=garbled)
