@@ -581,14 +581,15 @@ def environment():
 
 
 def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYCLES,
-             log=sys.stderr, netlists=None, sources=None, measured=None):
+             log=sys.stderr, netlists=None, sources=None, measured=None, options=OPTIONS):
     """Simulate 0..total_periods clock periods in chunks.
 
     input_lines(start_periods) gives the deck lines of the input for a chunk
     that starts at that global time. netlists, sources and measured replace
     the whole modulator's NETLISTS, SOURCES and MEASURED for another top.
-    Returns the record (dict of global time "scale" and the measured
-    columns) and the number of reruns.
+    options replaces OPTIONS in every attempt but the last resort. Returns
+    the record (dict of global time "scale" and the measured columns) and
+    the number of reruns.
     """
     top = bench_top(netlists, sources, measured)
     env = env or environment()
@@ -610,7 +611,7 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
         try:
             record, ic_next, attempts = run_chunk(
                 title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log, top=top)
+                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log, options, top)
         except ChunkStopped as stopped:
             reruns += STEPS_BEFORE_SPLIT
             at = None if stopped.stopped_at is None else stopped.stopped_at / tper
@@ -623,7 +624,7 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
             try:
                 record, ic_next, attempts = run_chunk(
                     title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log, top=top)
+                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log, options, top)
             except ChunkStopped:
                 reruns += len(MAX_STEPS) - STEPS_BEFORE_SPLIT
                 record, ic_next, attempts = run_chunk(

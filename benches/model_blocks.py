@@ -50,19 +50,45 @@ def defined_subckts(text):
     return {name.lower() for name in _SUBCKT.findall(text)}
 
 
+_IC_NODE = re.compile(r"v\(([\w.]+)\)", re.IGNORECASE)
+
+
+def extracted_ic(line, netlist_text):
+    """An .ic line with inner nets of a drawn cell under their extracted names.
+
+    The extraction flattens the cell, so the net cmfb of its OTA instance
+    xota becomes xota_cmfb: v(xint1.xota.cmfb) is then v(xint1.xota_cmfb).
+    """
+    def rename(match):
+        parts = match.group(1).split(".")
+        if len(parts) < 3:
+            return match.group(0)
+        flat = "_".join(parts[1:])
+        if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", netlist_text):
+            return f"v({parts[0]}.{flat})"
+        return match.group(0)
+    return _IC_NODE.sub(rename, line)
+
+
 def compose(body, header, netlist, root=ROOT):
     """A bench deck with sign-off's header and cell netlist.
 
     Every .include of the bench that only defines subcircuits which the cell
     netlist already holds is left out, because sign-off's netlist (with the
-    drawn core extracted) must stand.
+    drawn core extracted) must stand, and .ic names follow that netlist.
     """
-    defined = defined_subckts(Path(netlist).read_text(errors="replace"))
+    netlist_text = Path(netlist).read_text(errors="replace")
+    defined = defined_subckts(netlist_text)
     lines = body.splitlines()
     if not lines:
         raise BlockError("empty deck")
     out = [lines[0], f".include {header}", f".include {netlist}"]
+    in_ic = False
     for line in lines[1:]:
+        stripped = line.lstrip().lower()
+        in_ic = stripped.startswith(".ic") or (in_ic and stripped.startswith("+"))
+        if in_ic:
+            line = extracted_ic(line, netlist_text)
         match = _INCLUDE.match(line)
         if match:
             path = Path(match.group(1).replace("$ROOT", str(root)))
@@ -187,10 +213,11 @@ def environment():
             "corner": os.environ["SIGNOFF_CORNER"]}
 
 
-def block_parameters(env=None):
+def block_parameters(env=None, with_noise=True):
     """Run the block benches at this corner and return the model's inputs.
 
-    Writes model_parameters.json into the run folder.
+    Writes model_parameters.json into the run folder. Without noise the
+    .noise run is left out and the in-band noise is None.
     """
     env = env or environment()
     corner = env.get("corner") or os.environ.get("SIGNOFF_CORNER")
@@ -199,7 +226,7 @@ def block_parameters(env=None):
     directory = Path(env["dir"])
     levels, gains, cgg = ota_gain(env, directory / "ota_gain")
     settling_error = settling(env, directory / "settle")
-    in_band = noise(env, directory / "noise")
+    in_band = noise(env, directory / "noise") if with_noise else None
 
     int1 = replace(cds.INT1, c_a=cgg + wire_load(WIRES_INT1, "ap"),
                    c_b=wire_load(WIRES_INT1, "bp"))

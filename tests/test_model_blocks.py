@@ -88,3 +88,18 @@ def test_parameter_file_round_trip_and_garbage(tmp_path):
         model_blocks.load_parameters(path)
     with pytest.raises(model_blocks.BlockError):
         model_blocks.load_parameters(tmp_path / "none.json")
+
+
+def test_compose_names_initial_conditions_as_the_extraction_does(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt nyala_int1_core a b\nX12 vss xota_cmfb xota_foldn vss nm\n.ends\n")
+    body = ("* title\n.ic v(xint1.xota.cmfb)=0.24 v(outp)=0.55\n"
+            "+ v(xint1.xota.tail)=0.8 v(xint1.bp)=0.3\nr1 a 0 1\n")
+    deck = model_blocks.compose(body, "header.spice", netlist, root=tmp_path).splitlines()
+    assert deck[3] == ".ic v(xint1.xota_cmfb)=0.24 v(outp)=0.55"
+    # a net that the extraction does not hold keeps its name
+    assert deck[4] == "+ v(xint1.xota.tail)=0.8 v(xint1.bp)=0.3"
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt nyala_ota a b\nXM4 foldp cmfb vss vss nm\n.ends\n")
+    deck = model_blocks.compose(body, "header.spice", schematic, root=tmp_path).splitlines()
+    assert deck[3] == ".ic v(xint1.xota.cmfb)=0.24 v(outp)=0.55"
