@@ -400,6 +400,18 @@ def header_has_gear(header_path):
                      re.IGNORECASE | re.MULTILINE) is not None
 
 
+def input_network(source):
+    """Deck lines of a differential input around vcm from the source of vid,
+    each side through 1 kohm."""
+    return [
+        source,
+        "einp vinp0 vcm0 vid 0 0.5",
+        "einn vinn0 vcm0 vid 0 -0.5",
+        "rinp vinp0 vinp 1k",
+        "rinn vinn0 vinn 1k",
+    ]
+
+
 def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
                ic=(), gear_in_header=True, raw_name="chunk.raw", options=OPTIONS, top=None):
     """The ngspice deck of one chunk."""

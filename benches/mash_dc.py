@@ -30,13 +30,7 @@ INPUT_V = 0.2113
 
 def input_lines(start_periods):
     """The held input; it does not depend on the chunk's start."""
-    return [
-        f"vid vid 0 {INPUT_V}",
-        "einp vinp0 vcm0 vid 0 0.5",
-        "einn vinn0 vcm0 vid 0 -0.5",
-        "rinp vinp0 vinp 1k",
-        "rinn vinn0 vinn 1k",
-    ]
+    return mash_chunks.input_network(f"vid vid 0 {INPUT_V}")
 
 
 def combiner_codes(data, samples, vdd, directory):

@@ -42,13 +42,7 @@ def tone_source(start_periods):
 
 
 def input_lines(start_periods):
-    return [
-        tone_source(start_periods),
-        "einp vinp0 vcm0 vid 0 0.5",
-        "einn vinn0 vcm0 vid 0 -0.5",
-        "rinp vinp0 vinp 1k",
-        "rinn vinn0 vinn 1k",
-    ]
+    return mash_chunks.input_network(tone_source(start_periods))
 
 
 def figures(data, samples, vdd, record):

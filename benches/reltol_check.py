@@ -60,16 +60,20 @@ RUNS = {
 # Input
 # ----------------------------------------------------------------------------
 
+# The tone starts with the run, not after the warm-up. At a zero input the
+# start-up's first decision picks the phase of stage 1's period-2 idle
+# pattern. With the tone started after 16 cycles, the two runs idled in
+# opposite phases until it had run for a cycle.
 def input_lines(start_periods):
-    """mash_sine's tone, begun after WARMUP periods instead of mash_sine's own."""
-    return mash_sine.input_lines(start_periods + mash_sine.WARMUP - WARMUP)
+    """mash_sine's tone, started at t = 0."""
+    return mash_sine.input_lines(start_periods + mash_sine.WARMUP)
 
 
 def tone(t, tper=None):
     """The differential input of input_lines at global time t."""
     tper = mash_chunks.source_period() if tper is None else tper
     return mash_chunks.sine_value(t, 0.0, mash_sine.AMPLITUDE,
-                                  1 / (mash_sine.TONE_PERIODS * tper), WARMUP * tper)
+                                  1 / (mash_sine.TONE_PERIODS * tper))
 
 
 def sample_instants(data, t_end, vdd=VDD):
@@ -117,10 +121,11 @@ def _cycles(name, samples):
 def compare(bench, reference, start, count, full_scale=FULL_SCALE):
     """Per-cycle differences of two runs over cycles start..start+count-1.
 
-    The first cycle in which y1 or y2 differ is searched from cycle 0, and
-    V1 and V2 are compared only over the record cycles before it, because
-    the loop takes another path after one flipped bit. Differences are in %
-    of full_scale, None where no cycle is left to compare.
+    V1 and V2 are compared only over the cycles before the first one in
+    which y1 or y2 differ, because the loop takes another path after one
+    flipped bit. Bits that differ before start are counted apart, and a
+    state they leave behind shows in V1. Differences are in % of
+    full_scale, None where no cycle is left to compare.
     """
     first_run = _cycles("bench", bench)
     second_run = _cycles("reference", reference)
@@ -137,8 +142,8 @@ def compare(bench, reference, start, count, full_scale=FULL_SCALE):
 
     differing = ((first_run["y1"][:end] != second_run["y1"][:end])
                  | (first_run["y2"][:end] != second_run["y2"][:end]))
-    first = int(np.argmax(differing)) if differing.any() else None
-    stop = end if first is None else min(max(first, start), end)
+    first = start + int(np.argmax(differing[start:])) if differing[start:].any() else None
+    stop = end if first is None else first
     window = slice(start, end)
     extended = slice(start - 1, end)
     codes = [combine(record["y1"][extended], record["y2"][extended])
@@ -147,6 +152,7 @@ def compare(bench, reference, start, count, full_scale=FULL_SCALE):
     result = {
         "first_differing_cycle": first,
         "compared_cycles":       stop - start,
+        "warmup_differences":    int(np.count_nonzero(differing[:start])),
         "y1_differences":        int(np.count_nonzero(first_run["y1"][window]
                                                       != second_run["y1"][window])),
         "y2_differences":        int(np.count_nonzero(first_run["y2"][window]
@@ -243,7 +249,7 @@ def report(values, results):
     total = WARMUP + RECORD + TAIL
     first = values["first_differing_cycle"]
     compared = values["compared_cycles"]
-    spread = values["bench_inband_error_dbfs"] - values["reference_inband_error_dbfs"]
+    difference = values["bench_inband_error_dbfs"] - values["reference_inband_error_dbfs"]
 
     def percent(key):
         return "none" if values[key] is None else f"{values[key]:.5f}"
@@ -252,6 +258,7 @@ def report(values, results):
         "record_cycles":               f"{RECORD}",
         "first_differing_cycle":       "none" if first is None else f"{first}",
         "compared_cycles":             f"{compared}",
+        "warmup_differences":          f"{values['warmup_differences']}",
         "v1_rms_difference_pct_fs":    percent("v1_rms_pct"),
         "v1_max_difference_pct_fs":    percent("v1_max_pct"),
         "v2_rms_difference_pct_fs":    percent("v2_rms_pct"),
@@ -263,7 +270,7 @@ def report(values, results):
         "reference_e1_leak":           f"{values['reference_e1_leak']:.4f}",
         "bench_inband_error_dbfs":     f"{values['bench_inband_error_dbfs']:.2f}",
         "reference_inband_error_dbfs": f"{values['reference_inband_error_dbfs']:.2f}",
-        "inband_error_difference_db":  f"{spread:.2f}",
+        "inband_error_difference_db":  f"{difference:.2f}",
     }
     for name, result in results.items():
         lines[f"{name}_minutes"] = f"{result['seconds'] / 60:.1f}"
@@ -275,7 +282,7 @@ def report(values, results):
 
     print(f"reltol_check: cycles count from the start of the run, the record is cycles "
           f"{WARMUP} to {WARMUP + RECORD - 1}, and V1 and V2 are compared over the record "
-          f"cycles before the first differing bit")
+          f"cycles before the first differing bit of the record")
     print(f"reltol_check: {RECORD} cycles put bin 1 alone in the band, so the in-band error "
           f"is a stand-in and not the specification's SNDR, and it cannot resolve 0.5 dB "
           f"once the records have taken different paths")

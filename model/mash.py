@@ -89,13 +89,16 @@ def _decide(value):
 # ----------------------------------------------------------------------------
 
 def simulate(u, stage1=IDEAL_STAGE1, stage2=IDEAL_STAGE2, vref=VREF, noise=None,
-             v1_start=0.0, v2_start=0.0):
+             v1_start=0.0, v2_start=0.0, e1_gain_error=0.0):
     """1-1 MASH difference equations, [ST] MASH chapter.
 
     Stage 1: v1[n+1] = I1(v1[n], u[n] + noise[n] - vref*y1[n])
-    Stage 2: v2[n]   = I2(v2[n-1], E1[n] - vref*y2[n-1])
-    noise is the input-referred noise sequence, added to u. Returns the
-    states, both bit streams, both stage errors and the combined code.
+    Stage 2: v2[n]   = I2(v2[n-1], (1 + e1_gain_error) E1[n] - vref*y2[n-1])
+    noise is the input-referred noise sequence, added to u. e1_gain_error
+    scales E1 against stage 2's own DAC (a ratio error of its input
+    capacitors), which leaks E1 into the output. Returns the states, both
+    bit streams, both stage errors and the combined code. v2_start is stage
+    2 before it takes in E1[0], and y2[-1] is its sign.
     """
     u = np.asarray(u, dtype=float)
     if u.ndim != 1 or u.size < 3:
@@ -117,7 +120,7 @@ def simulate(u, stage1=IDEAL_STAGE1, stage2=IDEAL_STAGE2, vref=VREF, noise=None,
         y1[n] = _decide(state1)
         e1[n] = vref * y1[n] - state1 / stage1.g
 
-        state2 = stage2.update(state2, e1[n] - vref * previous_y2)
+        state2 = stage2.update(state2, (1 + e1_gain_error) * e1[n] - vref * previous_y2)
         v2[n] = state2
         y2[n] = previous_y2 = _decide(state2)
         e2[n] = vref * y2[n] - state2 / stage2.g

@@ -332,42 +332,6 @@ def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
 # MASH algebra
 # ----------------------------------------------------------------------------
 
-def _decide(value):
-    return 1 if value >= 0 else -1
-
-
-def mash_model(u, g1=G1, g2=G2, vref=VREF, v1_0=0.0, w_0=0.0, eps1=0.0, eps2=0.0,
-               stage2_gain_error=0.0):
-    """Behavioural 1-1 MASH in the benches' sampling convention.
-
-    v1[n] is stage 1 at the end of its integration phase and y1[n] its
-    decision. Stage 2 then absorbs E1[n] = vref*y1[n] - v1[n]/g1 (scaled by
-    1 + stage2_gain_error) and decides y2[n]. w_0 is the stage-2 state before
-    it absorbs E1[0], and y2[-1] is taken from its sign.
-    """
-    u = _vector("u", u)
-    size = u.size
-    v1, e1, w, e2 = (np.empty(size) for _ in range(4))
-    y1 = np.empty(size, dtype=int)
-    y2 = np.empty(size, dtype=int)
-
-    state1, state2 = float(v1_0), float(w_0)
-    previous_y2 = _decide(state2)
-    for n in range(size):
-        v1[n] = state1
-        y1[n] = _decide(state1)
-        e1[n] = vref * y1[n] - state1 / g1
-
-        state2 = (1 - eps2) * state2 + g2 * ((1 + stage2_gain_error) * e1[n]
-                                             - vref * previous_y2)
-        w[n] = state2
-        y2[n] = previous_y2 = _decide(state2)
-        e2[n] = vref * y2[n] - state2 / g2
-
-        state1 = (1 - eps1) * state1 + g1 * (u[n] - vref * y1[n])
-    return {"v1": v1, "y1": y1, "e1": e1, "w": w, "y2": y2, "e2": e2}
-
-
 def _bits(name, values):
     bits = _vector(name, values, minimum=3)
     if not np.all(np.isin(bits, (-1.0, 1.0))):

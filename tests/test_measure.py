@@ -6,10 +6,10 @@ import numpy as np
 import pytest
 
 from model import measure
-
+from model.mash import simulate
 from model.measure import (coherent_tone, combine, converged, e1_leak,
                            in_band_noise, integrated_power, loop_gain_from_middlebrook,
-                           mash_model, phase_margin, pole_error, pole_error_fit,
+                           phase_margin, pole_error, pole_error_fit,
                            sample_at, settling_error_pct, sndr_db, supply_power_mw)
 
 BOLTZMANN = 1.380649e-23
@@ -319,6 +319,13 @@ def test_sndr_rejects_bad_input():
 # ----------------------------------------------------------------------------
 # MASH cancellation
 # ----------------------------------------------------------------------------
+
+def mash_model(u, v1_0=0.0, w_0=0.0, stage2_gain_error=0.0):
+    """The model's MASH with stage 2 taking E1 scaled by 1 + stage2_gain_error."""
+    run = simulate(np.asarray(u, dtype=float), v1_start=v1_0, v2_start=w_0,
+                   e1_gain_error=stage2_gain_error)
+    return dict(run, w=run["v2"])
+
 
 def held_run(**options):
     stream = mash_model(np.full(420, U_HELD), **options)

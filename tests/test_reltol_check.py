@@ -88,12 +88,27 @@ def test_a_flipped_bit_is_found_at_its_cycle(swapped):
     assert result["code_differences"] == 3
 
 
-def test_a_bit_flipped_in_the_warm_up_leaves_nothing_to_compare():
+def test_bits_flipped_in_the_warm_up_are_counted_apart():
     bench = record()
     reference = copy(bench)
-    reference["y2"][5] *= -1
+    reference["y1"][5] *= -1
+    reference["y2"][START - 1] *= -1
+    reference["v1"][START:] += 1e-3
     result = check.compare(bench, reference, START, COUNT)
-    assert result["first_differing_cycle"] == 5
+    assert result["first_differing_cycle"] is None
+    assert result["warmup_differences"] == 2
+    assert result["compared_cycles"] == COUNT
+    assert result["v1_max_pct"] == pytest.approx(0.2, rel=1e-6)
+    # the code of the record's first cycle takes y2 of the cycle before
+    assert result["code_differences"] == 1
+
+
+def test_a_bit_flipped_in_the_first_record_cycle_leaves_nothing_to_compare():
+    bench = record()
+    reference = copy(bench)
+    reference["y1"][START] *= -1
+    result = check.compare(bench, reference, START, COUNT)
+    assert result["first_differing_cycle"] == START
     assert result["compared_cycles"] == 0
     assert result["v1_max_pct"] is None and result["v2_rms_pct"] is None
 
@@ -193,12 +208,12 @@ def chunk_tone(start, local):
 
 
 @pytest.mark.parametrize("start", [0.0, 2.25, 16.25, 32.25, 272.25])
-def test_chunk_tone_is_the_tone_that_starts_after_the_warm_up(start):
+def test_chunk_tone_is_the_tone_that_starts_with_the_run(start):
     local = np.linspace(0.0, 20 * TPER, 2001)
     assert np.allclose(chunk_tone(start, local), check.tone(start * TPER + local, TPER),
                        atol=1e-9)
-    assert check.tone(START * TPER, TPER) == 0.0
-    assert check.tone((START + 256) * TPER, TPER) == pytest.approx(0.25, abs=1e-9)
+    assert check.tone(0.0, TPER) == 0.0
+    assert check.tone(256 * TPER, TPER) == pytest.approx(0.25, abs=1e-9)
 
 
 def test_input_is_taken_at_the_end_of_the_next_phase_1():
