@@ -41,9 +41,15 @@ def combiner_codes(data, samples, vdd, directory):
     """
     codes, times = replay(data["scale"], data["clk"], data["q1"], data["q2"], vdd, directory)
     ends = samples["t_end"]
-    cycle = np.searchsorted(ends, times) - 1 - COMBINER_LATENCY
+    if len(ends) < 2:
+        raise ValueError("fewer than two cycles in the record")
+    # Only the first clk fall after a cycle's end belongs to it. Falls after
+    # the last read cycle would otherwise land on that cycle too.
+    before = np.searchsorted(ends, times) - 1
+    follows = (before >= 0) & (times - ends[np.maximum(before, 0)] < 0.75 * np.median(np.diff(ends)))
+    cycle = before - COMBINER_LATENCY
     by_cycle = np.zeros(len(ends), dtype=int)
-    inside = (cycle >= 0) & (cycle < len(ends))
+    inside = follows & (cycle >= 0) & (cycle < len(ends))
     by_cycle[cycle[inside]] = codes[inside]
     return by_cycle
 

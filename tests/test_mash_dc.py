@@ -73,3 +73,19 @@ def test_a_record_without_clock_fails(tmp_path):
     data["clk"] = np.zeros_like(data["clk"])
     with pytest.raises(ValueError):
         mash_dc.combiner_codes(data, samples, VDD, tmp_path)
+
+
+def test_clock_falls_after_the_last_cycle_are_not_given_to_it(tmp_path):
+    # the record runs two periods past its last whole cycle, so two more clk
+    # falls follow the last cycle's end; only the first of them belongs to it
+    run = mash.simulate(0.2113 * np.ones(40))
+    data = record(run["y1"], run["y2"])
+    # end the record between a clk fall and the next phase 2 end
+    keep = data["scale"] < 41.8 * PERIOD
+    data = {name: values[keep] for name, values in data.items()}
+    samples = cycle_samples(data, VDD)
+    codes = mash_dc.combiner_codes(data, samples, VDD, tmp_path)
+    expected = mash.combine(samples["y1"], samples["y2"])
+    count = min(len(codes), len(expected))
+    known = codes[:count] != 0
+    assert np.array_equal(codes[:count][known], expected[:count][known])

@@ -7,7 +7,10 @@ with sg13_lv devices, cap_cmim and rppd. It samples at 1.024 MHz over a
 1.32 V supply between 0 and 85 °C, and is untrimmed. The first integrator is
 the point of the design. A plain folded cascode of about 50 dB is made to
 act as if its gain were squared by predictive correlated double sampling,
-so that the integrator's pole error stays below 2e-4 at every corner.
+so that the integrator's pole error stays below 2e-4 at every corner. A
+SystemVerilog combiner turns the two bit streams into a code of -3, -1, +1
+or +3 at the clock rate, and doc/datasheet.rst describes the IP for its
+user.
 
 ## 1 Block diagram
 
@@ -43,7 +46,7 @@ also drawn.
 | nyala_int1_core  | netlist/nyala_int1_core.sp, layout/nyala_int1_core.tcl | first integrator with predictive CDS, drawn and extracted |
 | nyala_int2       | netlist/nyala_int2.sp        | second integrator, and its V1 input network nyala_int2_input |
 | nyala_mash       | netlist/nyala_mash.sp        | the modulator                                                |
-| nyala_combiner   | not built yet                | SystemVerilog combiner                                       |
+| nyala_combiner   | rtl/nyala_combiner.sv        | y1·z^-1 − (1 − z^-1)·y2, both bits registered on the falling clk edge |
 
 ## 2 Results
 
