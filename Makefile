@@ -12,7 +12,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists layout test sim check logic flow chunk_check alt_y1 crossings fault_y1_select \
-        combiner_mash_dc sndr_sweep plots clean
+        combiner_mash_dc sndr_sweep plots reltol_check clean
 
 all: netlists
 
@@ -132,6 +132,12 @@ check: netlists layout test
 # chunks of benches/mash_chunks.py; prints the largest V1 sample difference
 chunk_check: netlists
 	$(PYTHON) benches/mash_chunks.py check --cycles 64
+
+# Outside CI: 256 cycles of the -6 dBFS tone at tt with the modulator
+# benches' tolerances and with a tenfold-reltol reference, side by side
+# (about an hour on two threads); prints V1's difference in % of full scale
+reltol_check: netlists
+	$(PYTHON) benches/reltol_check.py
 
 # Outside CI: int2 against a forced y1 pattern at tt, as a plain ngspice
 # deck with its own tt header; prints which y1 pairing its step follows

@@ -270,7 +270,7 @@ def report(values, results):
         "reference_e1_leak":           f"{values['reference_e1_leak']:.4f}",
         "bench_inband_error_dbfs":     f"{values['bench_inband_error_dbfs']:.2f}",
         "reference_inband_error_dbfs": f"{values['reference_inband_error_dbfs']:.2f}",
-        "inband_error_difference_db":  f"{difference:.2f}",
+        "inband_error_difference_db":  f"{round(difference, 2) + 0.0:.2f}",
     }
     for name, result in results.items():
         lines[f"{name}_minutes"] = f"{result['seconds'] / 60:.1f}"

@@ -121,7 +121,136 @@ ff_hot     ff       1.32 V  85 °C
 5 Electrical characteristics
 ----------------------------
 
-@@ELECTRICAL@@
+The table gives every row of the specification at every corner, from the
+clean-clone CI run of commit 538f489 (`signoff run` of both
+configurations). "Extracted" means that the first integrator's core is
+simulated from its extracted layout, capacitance only, with every other
+block a schematic. The model rows take their parameters from that
+corner's block runs on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 12 12 18
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Pole error, int1
+     - ≤ 2e-4
+     - 3.18e-5
+     - 2.09e-5
+     - 5.12e-5
+     - extracted
+   * - Pole error, int1, 8 mismatch samples at tt
+     - ≤ 2e-4
+     - 3.16e-5 to 3.23e-5
+     -
+     -
+     - extracted
+   * - Pole error, int2
+     - ≤ 2e-4
+     - 2.57e-5
+     - 1.21e-5
+     - 1.96e-5
+     - schematic
+   * - Settling error, int1
+     - ≤ 0.05 %
+     - 0.0005 %
+     - 0.0147 %
+     - 0.0005 %
+     - extracted
+   * - Phase margin, int1, DM / CM
+     - ≥ 60°
+     - 95.3° / 92.0°
+     - 104.5° / 93.6°
+     - 93.5° / 91.5°
+     - schematic
+   * - Phase margin, int2, DM / CM
+     - ≥ 60°
+     - 91.5° / 88.8°
+     - 99.3° / 91.4°
+     - 88.6° / 89.9°
+     - schematic
+   * - Bias start-up
+     - ≤ 10 µs
+     - 2.06 µs
+     - 2.76 µs
+     - 1.69 µs
+     - schematic
+   * - In-band noise at 85 °C
+     - ≤ 16 µV rms
+     - 12.14 µV
+     - 11.56 µV
+     - 12.78 µV
+     - .noise estimate, schematic
+   * - Power at 1.2 V
+     - ≤ 0.6 mW
+     - 0.195 mW
+     -
+     -
+     - schematic
+   * - SNDR, -6 dBFS, transistors
+     - ≥ 78 dB
+     - 91.08 dB
+     -
+     -
+     - schematic
+   * - E1 cancellation (e1_leak)
+     - ≤ 0.1
+     - 0.0041
+     - 0.0031
+     - 0.0065
+     - schematic, combiner RTL
+   * - SNDR, -6 dBFS
+     - ≥ 78 dB
+     - 82.63 dB
+     - 83.20 dB
+     - 81.76 dB
+     - model
+   * - Peak SNDR, -2 dBFS (stretch)
+     - ≥ 82 dB
+     - 86.68 dB
+     - 86.70 dB
+     - 85.44 dB
+     - model
+   * - Model agreement, V1
+     - ≤ 1 % of full scale rms
+     - 0.082 %
+     - 0.286 %
+     - 0.074 %
+     - model against extracted
+
+The transistor SNDR and power are judged at tt alone, because a record of
+a spectrum's length takes about an hour of one thread, and the model
+carries SNDR over the corners. The transistor SNDR reads higher than the
+model's because ngspice's devices are silent in transient, so the
+transistor record holds quantization noise only, while the model adds the
+.noise estimate. The combiner's rows are met as well: no failure and no
+unknown output in Icarus, no routing violation, and positive setup and
+hold slack at the slow and fast corners (section 9).
+
+The specification's SNDR is the model's. Its curve against the input
+amplitude follows, one per corner (model, `make sndr_sweep` on the model
+parameters of the CI run named above).
+
+.. image:: sndr_amplitude.png
+   :width: 640
+
+The model does not overload up to full scale, where it reaches 88.8, 89.5
+and 88.2 dB (tt, ss_cold, ff_hot), and it meets 78 dB from about -10 dBFS
+upwards at every corner.
+
+The next figure shows the output spectrum of the transistor record
+(mash_sine, 1024 cycles, schematic) and of the model (2^16 samples at tt,
+with this corner's parameters and its own noise record, which gives
+82.40 dB there). The level is per FFT bin, so the transistor record's
+floor lies 18 dB above the model's for the same noise density.
+
+.. image:: spectrum.png
+   :width: 640
 
 6 The CDS integrator and its pole error
 ---------------------------------------
@@ -141,7 +270,15 @@ z^-1/(1 − (1 − ε)z^-1). The pole benches hold the integrator's output at
 two levels near the ends of its swing and fit ε from the transistors'
 per-cycle output, and the figure below shows the fit of pole1.
 
-@@POLE@@
+.. image:: pole_fit.png
+   :width: 640
+
+The fit above (extracted core, tt) holds the output at +0.301 and
+-0.301 V differential and reads 3.18e-5. pole2 holds int2 at +0.203 and
+-0.137 V. Each pole bench also prints every output-stack device's Vds −
+Vdsat at the end of each hold. The smallest margin is 47.2, 39.5 and
+50.1 mV in pole1 (tt, ss_cold, ff_hot) and 49.2, 41.3 and 69.6 mV in
+pole2, so every device stays saturated at the swing's ends.
 
 The model derives ε from the OTA's gain through the charge equations of
 the phase table (model/cds.py), with the OTA as an ideal gain and the
@@ -149,29 +286,172 @@ measured capacitance of its input node. The OTA's gain comes from a .dc
 sweep of its differential output with servos that hold the input and the
 common mode (benches/ota_gain.sp).
 
-@@GAIN@@
+The table gives the OTA's gain and what the charge equations make of it
+(model bench of the CI run named in section 5). The gain is the least
+over a differential output of ±0.35 V, and it changes by less than 0.3 dB
+over that swing.
+
+=====================================  ==========  ==========  ==========
+Figure                                 tt          ss_cold     ff_hot
+=====================================  ==========  ==========  ==========
+OTA gain, least over ±0.35 V           51.16 dB    52.09 dB    49.19 dB
+Node a capacitance                     0.216 pF    0.211 pF    0.222 pF
+Pole error of int1, charge equations   3.9e-6      3.1e-6      6.1e-6
+Gain error of int1, charge equations   -1.9e-5     -1.5e-5     -2.9e-5
+Settling error of int1 (settle deck)   4.6e-6      1.5e-4      4.7e-6
+=====================================  ==========  ==========  ==========
+
+A plain integrator with this OTA would leak about 1.9e-3 (Cs/(Cf·A) at
+tt). The charge equations give about ten times less than the transistor
+fit, because they see the OTA only as a gain and leave out the switches'
+charge injection and clock feedthrough. Both lie far below the 1e-4 at
+which the leak of E1 would reach the noise floor, so the model's SNDR
+does not depend on the difference.
 
 7 Noise
 -------
 
-@@NOISE@@
+The in-band noise is an estimate from .noise, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The noise
+bench freezes the first integrator in each phase, with every floating
+capacitor anchored at its voltage from a settled transient of the same
+corner, integrates each state's output density until the last decade adds
+under 1 %, and folds it into the band by OSR. The OTA's flicker noise is
+counted after the shaping of correlated double sampling. The row is judged
+at 85 °C, and the model bench repeats the estimate at its corner's own
+temperature.
+
+The table splits the estimate into its parts (noise bench of the run named
+in section 5, 85 °C). Phase 1 holds the kT/C of Cs and Cc and the OTA
+noise sampled on Cc, and phase 2 the noise left on Cf, referred to the
+input through g1.
+
+=========================================  ==========  ==========  ==========
+Part (µV rms in band, input-referred)      tt          ss_cold     ff_hot
+=========================================  ==========  ==========  ==========
+Phase 1 state                              9.15        8.71        9.54
+Phase 2 state                              7.99        7.60        8.50
+OTA flicker after CDS                      0.08        0.08        0.08
+Total at 85 °C                             12.14       11.56       12.78
+Total at the corner's temperature (model)  11.07       10.04       12.78
+=========================================  ==========  ==========  ==========
+
+.. image:: noise_density.png
+   :width: 640
+
+The figure above shows the output densities of both phase states at tt and
+85 °C (schematic, noise bench of the run named in section 5).
 
 8 Power
 -------
 
-@@POWER@@
+Power is the supply current averaged over the 1024-cycle record of
+mash_sine, with the whole modulator on transistors and the bench's
+references and common modes supplied from outside. It is judged at 1.2 V
+on the typical corner only.
+
+At tt the modulator draws 0.195 mW (mash_sine of the run named in section
+5), against the specification's 0.6 mW. The bias cell's start-up bench
+reads 23.1 µA of supply current for the bias alone at tt, 18.4 µA at
+ss_cold and 32.3 µA at ff_hot.
 
 9 Combiner timing
 -----------------
 
-@@COMBINER@@
+The combiner registers y1 and y2 on the falling clk edge, which ends phase
+1. At that edge latch1 already holds the decision made after the preceding
+phase 2, and latch2 still holds the decision made before the second stage
+took in that cycle's E1, so the registered pair (y1[m], y2[m-1]) is the one
+that cancels E1. Registering on the rising edge would pair y1 with the
+same-index y2 and leave −(1 − z^-1)²·E1 in the output. The code formed
+from the pairs registered at edges m-1 and m leaves the output register at
+edge m+1, and valid rises at the third falling edge after reset.
+
+The stock OpenROAD flow (flow/run_flow.sh) places and routes the combiner
+on ihp-sg13g2 with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
+libraries and a 5 % derate. The SDC gives y1 and y2 2 to 20 ns after
+their clk edges, which covers the 2.1 to 3.2 ns that the transistor record
+of mash_dc shows, and 100 ns of output delay for the decimator. The table
+gives the flow's figures from the run named in section 5.
+
+=======================  ==========  ==========
+Figure                   slow        fast
+=======================  ==========  ==========
+Setup slack              387.04 ns   387.47 ns
+Hold slack               0.953 ns    0.108 ns
+Routing violations       0
+=======================  ==========  ==========
 
 10 Layout
 ---------
 
-@@LAYOUT@@
+The first integrator's core (the OTA, its correlated-double-sampling,
+sampling and DAC switches and all capacitors) is drawn by one Magic Tcl
+script with the kit's device generators (layout/nyala_int1_core.tcl). Its
+48 capacitor units of 0.75 pF form one common-centroid array,
+point-symmetric between the two sides, in a ring of 32 dummies, with every
+top plate on the summing-node side. The input pair is a cross-coupled quad,
+and the current sources and cascodes are interdigitated with dummies at
+their ends. The core covers 0.148 mm².
+
+.. image:: nyala_int1_core_layout.png
+   :width: 640
+
+The core has its own configuration (signoff/nyala_int1.toml). In the run
+named in section 5 it passed the kit's DRC, LVS, extraction and its
+settling row on the extracted netlist, and `layout/rule_check.py` found no
+LU.b or wide-metal spacing violation. The extraction puts about 110 fF on
+each OTA input, 225 fF on each summing node and 360 fF on each output.
 
 11 Verification
 ---------------
 
-@@VERIFICATION@@
+Every row is judged by `signoff run` on the two configurations in
+signoff/, which `make check` calls after building the netlists and the
+layout and running the tests. The benches below make the figures.
+
+=============  ==================================================  ===============================
+Bench          Circuit and record                                  Rows
+=============  ==================================================  ===============================
+pole1, pole2   each integrator with bias and clocks, held input    pole errors, 8 mismatch samples
+settle         int1, step at the largest output change, tenfold    settling_error
+stability      frozen integration and predict phases, loop probes  four phase margins
+startup        bias with two clocked OTAs, 1 µs supply ramp        bias_startup
+noise          .noise of int1's two phase states at 85 °C          noise_in_band
+mash_dc        whole modulator, 0.2113 V held, 400 cycles          transistor_cancellation
+mash_sine      whole modulator, -6 dBFS tone, 1024 cycles          transistor_sndr, power
+model          OTA gain, settling and .noise, then 2^16 samples    sndr, sndr_peak
+agree          block runs, then stage 1 for 256 cycles             model_agreement
+logic_bench    Icarus self-checking and reset benches              logic_failures, reset unknowns
+logic_flow     stock OpenROAD flow, slow and fast                  routing, four slack rows
+=============  ==================================================  ===============================
+
+Four planted faults, each a patch applied to a copy of the project, check
+that the benches see the slips that they guard against.
+
+==========================================  =================  ===================
+Fault                                       Must fail          Run named in 5
+==========================================  =================  ===================
+start-up devices tied off                   bias_startup       caught
+cascode-bias diode on the sink line         sndr (model gain)  caught
+unit capacitor moved from Cs to Cf          LVS of the core    caught
+combiner that delays y2 twice               logic_failures     caught
+==========================================  =================  ===================
+
+Longer runs are make targets outside CI, and their results are recorded
+in the README: the crossings of supply, temperature and passives
+(`make crossings`), the tenfold-reltol comparison of the modulator benches
+(`make reltol_check`), the y1 pairing of int2 (`make alt_y1`), int2's y1
+select tied off (`make fault_y1_select`) and the SNDR sweep
+(`make sndr_sweep`). The items still open are listed in signoff/pending:
+the 50 mV stack margin that the design review asks is met only at ff_hot
+(39.5 mV at ss_cold), the predictor misses its next result by 2.7 to 4.7 %
+of a step against the review's 1 %, the modulator needs 2.3 s of one
+thread per clock cycle against the review's 1.2 s, and one test of the
+model is a listed miss.
+
+The plots of this datasheet are generated files. doc/plots.py (`make
+plots`) drew the spectrum, the pole fit and the noise densities from the
+run folder of the CI run of commit 538f489, model/sweep.py (`make
+sndr_sweep`, here on that run's model parameters) the SNDR curve, and
+layout/plot_layout.py (`make layout`) the layout.

@@ -384,8 +384,9 @@ while the block was designed.
    The .dc sweep of the OTA's output from -0.44 V failed at once (timestep
    too small at the bias cell), because Newton could not reach a railed
    stack from the guess of a balanced one. Each sweep now starts at the
-   balanced point and steps outwards by 5 mV, and at tt it reaches
-   +-0.46 V with the gain at 51.1 dB or more.
+   balanced point and steps outwards by 5 mV. A probe at tt reached
+   +-0.46 V with the gain at 51.1 dB or more, and the bench sweeps
+   +-0.40 V.
 
 4.3 Charge equations picked the wrong mode
    The pole was first taken as the eigenvalue of the cycle map nearest 1.
@@ -409,3 +410,13 @@ while the block was designed.
    mash_dc therefore also prints combiner_differences, the codes that
    differ from combine() on the recorded bits, and the combiner's own bench
    judges its latency.
+
+4.6 Last cycle's code overwritten
+   mash_dc gave each code of the combiner RTL to the cycle whose end its
+   clock fall follows. The record runs past its last whole cycle, so two
+   clock falls followed the last cycle's end, and the second overwrote the
+   first. In the CI run of commit a1a7214 one code differed at every corner
+   and e1_leak read 0.013 to 0.020 instead of 0.003 to 0.007. A fall now
+   belongs to a cycle only if it comes within three quarters of a period of
+   that cycle's end, and a test ends a record between a fall and the next
+   phase 2.
