@@ -273,10 +273,13 @@ bench, sets the wall time once the others have been spread over the
 cores. On 2 cores the whole run would need about 150 minutes, beyond CI's
 two hours, so the modulator benches must become cheaper before the project
 moves to a smaller machine (design review, LR-9, listed as
-modulator_speed). Commits after 538f489 change the documents, the plots,
-the pending list's reasons, the Makefile's outside-CI target reltol_check
-and one print format of benches/reltol_check.py, whose tests passed in a
-local pytest run.
+modulator_speed). Commits after 538f489 change the documents and the
+plots, close the pending list's reltol_check row (section 2.3) and update
+its other reasons, add the Makefile's outside-CI target reltol_check and
+change one print format of benches/reltol_check.py. On a clean clone of
+the last of them, `make netlists test` passed (459 tests, one listed
+miss), and `signoff validate` and `signoff lock` passed. The full run was
+not repeated there.
 
 ## 3 Use
 
