@@ -21,7 +21,7 @@ stage converts the first stage's quantization error E1, and the combiner
 forms y = y1·z^-1 − (1 − z^-1)·y2, so that only the second stage's error
 is left, shaped by (1 − z^-1)². A 1-1 MASH cancels E1 only as well as its
 first integrator integrates, and a plain folded cascode of about 50 dB
-would leave a pole error near 2e-3. The first integrator therefore uses
+would leave a pole error near 1e-3. The first integrator therefore uses
 predictive correlated double sampling, which stores the OTA's input error
 of a predicted output and subtracts it while integrating, so that the
 integrator acts as if the OTA's gain were squared (section 6).
@@ -301,12 +301,13 @@ Gain error of int1, charge equations   -1.9e-5     -1.5e-5     -2.9e-5
 Settling error of int1 (settle deck)   4.6e-6      1.5e-4      4.7e-6
 =====================================  ==========  ==========  ==========
 
-A plain integrator with this OTA would leak about 1.9e-3 (Cs/(Cf·A) at
+A plain integrator with this OTA would leak about 9e-4 (Cs/(Cf·A) at
 tt). The charge equations give about ten times less than the transistor
 fit, because they see the OTA only as a gain and leave out the switches'
-charge injection and clock feedthrough. Both lie far below the 1e-4 at
-which the leak of E1 would reach the noise floor, so the model's SNDR
-does not depend on the difference.
+charge injection and clock feedthrough. Both lie far below the 7e-4 or so
+at which the leak of E1 would reach the noise floor (the model gives
+59.9 dB with a pole error of 1e-2, and the leak falls by 20 dB per
+decade), so the model's SNDR does not depend on the difference.
 
 7 Noise
 -------

@@ -134,11 +134,11 @@ level. It then runs 2^16 samples of a 1 kHz tone at -6 and -2 dBFS.
 | SNDR at -6 dBFS / -2 dBFS      | 82.63 / 86.68 dB     | 83.20 / 86.70 dB     | 81.76 / 85.44 dB     |
 
 The ideal modulator gives 89.24 dB at -6 dBFS in the same record, so the
-noise costs about 6 to 7 dB and the integrators' errors almost nothing.
+noise costs 6.0 to 7.5 dB and the integrators' errors almost nothing.
 The charge equations give int1 a pole error about ten times smaller than
 pole1 fits on the transistors (3.2e-5 at tt), because they see the OTA
 only as a gain and leave out the switches' charge injection. Both lie far
-below the 1e-4 at which the leak would reach the noise floor.
+below the 7e-4 or so at which the leak would reach the noise floor.
 
 The agree bench (benches/agree.py) simulates stage 1 on the extracted core
 for 256 cycles of the -6 dBFS tone, replays the model's stage 1 with that
