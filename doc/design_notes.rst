@@ -420,3 +420,13 @@ while the block was designed.
    belongs to a cycle only if it comes within three quarters of a period of
    that cycle's end, and a test ends a record between a fall and the next
    phase 2.
+
+4.7 Initial condition lost in the model's settle run
+   The model bench composes the settle deck with sign-off's netlist, in
+   which the drawn core is extracted and flat. Its .ic on
+   v(xint1.xota.cmfb) named a net that the extraction calls xota_cmfb, and
+   ngspice ignored it with a warning, so the CMFB started from the
+   operating point. The composer now renames such .ic nodes to the
+   extracted names when the netlist holds them (a test covers both
+   netlists), and the tt settling figure of the model moved from 3.1e-6 to
+   4.6e-6.
