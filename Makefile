@@ -12,7 +12,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 
 .PHONY: all netlists layout test sim check logic flow chunk_check alt_y1 crossings fault_y1_select \
-        combiner_mash_dc sndr_sweep plots reltol_check clean
+        combiner_mash_dc sndr_sweep plots reltol_check latch_timing clean
 
 all: netlists
 
@@ -123,10 +123,28 @@ test: netlists
 sim: netlists
 	signoff sim signoff/nyala.toml mash_sine --corner tt
 
+# The configurations run side by side, each into a log of its own, and
+# every verdict is printed before the target fails on any of them
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CHECK_LOGS      := build/check
+
 check: netlists layout test
 	$(PYTHON) layout/rule_check.py build/nyala_int1_core.gds --cell nyala_int1_core
-	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    echo "== signoff run $$config"; signoff run $$config; done
+	@rm -rf $(CHECK_LOGS) && mkdir -p $(CHECK_LOGS); \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config started, log in $(CHECK_LOGS)/$$name.log"; \
+	    { signoff run $$config >$(CHECK_LOGS)/$$name.log 2>&1; \
+	      echo $$? >$(CHECK_LOGS)/$$name.status; } & \
+	done; wait; \
+	failed=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat $(CHECK_LOGS)/$$name.log; \
+	    status=$$(cat $(CHECK_LOGS)/$$name.status 2>/dev/null || echo missing); \
+	    [ "$$status" = 0 ] || failed="$$failed $$config (exit $$status)"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # Outside CI: 64 cycles of mash_dc's circuit at tt, unsplit and as two
 # chunks of benches/mash_chunks.py; prints the largest V1 sample difference
@@ -164,6 +182,12 @@ alt_y1: netlists
 	@if grep -iE 'timestep too small|interrupted|error' $(ALT_Y1)/run.log; then \
 	    echo "ngspice stopped, see $(ALT_Y1)/run.log"; exit 1; fi
 	SIGNOFF_DIR=$(ALT_Y1) $(PYTHON) benches/alt_y1_post.py
+
+# Outside CI: the latch delays after each clock edge and the clock gaps, at
+# the three corners and the fastest and slowest crossings, which set the
+# combiner's input delays in flow/constraint.sdc
+latch_timing: netlists
+	signoff run crossings/latch_timing.toml
 
 # Outside CI: the shortest bench of each block at the crossings of the
 # supply, temperature and passive ranges; the figures land in

@@ -13,7 +13,10 @@ import stability_probe as probe
 
 ROOT = Path(__file__).resolve().parent.parent
 
-CYCLES     = 30
+# The held transient's output common mode moves about 20 uV per cycle
+# after 14 cycles at tt, against the 200 uV that the operating point allows,
+# and the margins equal those of a 30-cycle run to 0.01 degree.
+CYCLES     = 14
 SWEEP      = "dec 100 1 10G"
 STEP_VOLTS = 0.01
 
@@ -146,7 +149,8 @@ def transient_deck(max_step):
     return (head("stability: settled transient, held inputs",
                  [ROOT / "build/nyala_int1_core_schematic.sp", ROOT / "netlist/nyala_int2.sp",
                   ROOT / "benches/common_sources.inc"])
-            + ".options rshunt=1e12\n"
+            # KLU in the transient alone, because it breaks .noise
+            + ".options rshunt=1e12 klu\n"
             + HELD_INPUTS
             + SELECTS.format(p1d="p1d", p1db="p1db", p2d="p2d", p2db="p2db")
             + """

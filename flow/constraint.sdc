@@ -9,12 +9,14 @@ set clk_period 976.5625
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.5 [get_clocks clk]
 
-# Latch1 settles within 20 ns of the rising edge and latch2 within 20 ns of
-# the falling edge, and neither moves earlier than 2 ns after its edge.
+# Latch1 answers the rising edge and latch2 the falling edge. The fastest
+# latch (ff, 1.32 V, 0 C, 0.25 V input) moves 1.44 ns (y1) and 1.46 ns (y2)
+# after its edge and the slowest 3.5 ns (make latch_timing), so the minimum
+# lies below the first and the maximum well above the second.
 set_input_delay -clock clk -max 20.0 [get_ports {y1 rst_n}]
-set_input_delay -clock clk -min  2.0 [get_ports {y1 rst_n}]
+set_input_delay -clock clk -min  1.4 [get_ports {y1 rst_n}]
 set_input_delay -clock clk -clock_fall -max 20.0 [get_ports y2]
-set_input_delay -clock clk -clock_fall -min  2.0 [get_ports y2]
+set_input_delay -clock clk -clock_fall -min  1.4 [get_ports y2]
 
 # decimator registers the code on the next rising edge
 set_output_delay -clock clk -max 100.0 [all_outputs]
