@@ -13,10 +13,11 @@ import stability_probe as probe
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The held transient's output common mode moves about 20 uV per cycle
-# after 14 cycles at tt, against the 200 uV that the operating point allows,
-# and the margins equal those of a 30-cycle run to 0.01 degree.
-CYCLES     = 14
+# The held transient's output common mode still moved 154 uV per cycle
+# after 14 cycles at ss_cold (21 uV at tt), against the 200 uV that the
+# operating point allows, and falls by about a third each cycle. The margins
+# of a 14-cycle run equal those of a 30-cycle run to 0.1 degree.
+CYCLES     = 18
 SWEEP      = "dec 100 1 10G"
 STEP_VOLTS = 0.01
 
