@@ -112,7 +112,7 @@ C {lab_pin.sym} 1500 -30 0 1 {name=l65 lab=fb1}
 C {lab_pin.sym} 1500 30 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} 1460 0 0 0 {name=l67 lab=p1db}
 C {lab_pin.sym} 1500 0 0 1 {name=l68 lab=vss}
-T {L=1u with 120 fF: p1d to p2 about 2.5 ns at tt, latch 2 decides in this gap} 1520 -60 0 0 0.2 0.2 {}
+T {L=1u with 120 fF: p1d to p2 about 2.6 ns at tt, latch 2 decides in this gap} 1520 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPF1 l=1u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l69 lab=vdd}
 C {lab_pin.sym} 1820 30 0 1 {name=l70 lab=fb1}

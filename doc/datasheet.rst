@@ -370,9 +370,12 @@ edge m+1, and valid rises at the third falling edge after reset.
 
 The stock OpenROAD flow (flow/run_flow.sh) places and routes the combiner
 on ihp-sg13g2 with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C)
-libraries and a 5 % derate. The SDC gives y1 and y2 2 to 20 ns after
-their clk edges, which covers the 2.1 to 3.2 ns that the transistor record
-of mash_dc shows, and 100 ns of output delay for the decimator. The table
+libraries and a 5 % derate. The SDC gives y1 and y2 1.4 to 20 ns after
+their clk edges. The latches move their outputs 1.44 ns (y1) and 1.46 ns
+(y2) after the edge at their fastest (ff, 1.32 V, 0 °C, 0.25 V input) and
+3.53 ns at their slowest (ss, 1.08 V, 85 °C), from ``make latch_timing`` on
+commit f91fb36, so the SDC's range covers both. The decimator gets 100 ns
+of output delay. The table
 gives the flow's figures from the run named in section 5.
 
 =======================  ==========  ==========

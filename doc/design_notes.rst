@@ -98,8 +98,9 @@ while the block was designed.
    complement, one slow L = 1 um inverter before the delayed driver pair,
    and one slow inverter loaded by 120 fF of cap_cmim in the feedback to the
    other NOR (46 devices against 72, strobes included). At tt p1 to p1d is
-   1.1 ns and p1d to p2 is 3.0 ns (1.5 and 4.7 ns at ss_cold, 1.0 and 2.4
-   ns at ff_hot). In standalone 12-cycle modulator runs at tt with the same
+   1.1 ns, and the gap from p1d falling to p2 rising, each at half the
+   supply, is 2.6 ns (4.2 ns at ss_cold, 2.0 ns at ff_hot, from
+   ``make latch_timing`` on commit f91fb36). In standalone 12-cycle modulator runs at tt with the same
    settings the run time fell from 46 s to 28 s, and V1 moved by at most
    16 uV with the same bits.
 
@@ -122,8 +123,8 @@ while the block was designed.
    through NAND gates of the strobe input, so it ignores the comparator as
    soon as the strobe falls, and the precharge no longer needs its own
    delayed copy of the strobe. Each strobe is also a pulse that lasts only
-   for the gap after its integrator's phase (3.0 ns at tt, 4.7 ns at
-   ss_cold, 2.4 ns at ff_hot), so the comparator is precharged again before
+   for the gap after its integrator's phase (2.6 ns at tt, 4.2 ns at
+   ss_cold, 2.0 ns at ff_hot, note 1.10), so the comparator is precharged again before
    the prediction moves its input. The latch resolves 0.2 mV in 1.0 ns at
    tt, 1.9 ns at ss_cold and 0.65 ns at ff_hot. A loosely stepped bench once
    left an SR latch balanced between the rails after a short strobe, so
