@@ -91,7 +91,7 @@ def supply_power_mw(t, i_supply, vdd, t_start, t_stop):
 # Integrator pole error
 # ----------------------------------------------------------------------------
 
-def pole_error_fit(segments, shared_offset=False):
+def pole_error_fit(segments, shared_offset=False, zero=None):
     """Fit V[n+1] - V[n] = c_k - eps V[n] over all segments at once.
 
     Each segment holds the integrator output once per cycle at the end of its
@@ -102,6 +102,13 @@ def pole_error_fit(segments, shared_offset=False):
     which a per-segment offset absorbs. Such records need shared_offset=True,
     which is valid only when every segment had the same held input, and then
     two segment means 20 mV apart are enough.
+
+    With zero, a hold of the output near zero, every segment gets its own
+    eps instead, against the one offset c that the zero hold and the
+    segments share: V[n+1] - V[n] = c - eps_k V[n]. The zero hold sets c, so
+    an end's eps does not depend on the other ends. "eps" is then the eps of
+    largest magnitude, and "eps_each" and "eps_stderr_each" hold every
+    segment's eps in order.
     """
     if isinstance(segments, np.ndarray) and segments.ndim == 1:
         raise ValueError("segments must be a list of arrays, not one array")
@@ -109,6 +116,8 @@ def pole_error_fit(segments, shared_offset=False):
               for k, segment in enumerate(segments)]
     if not arrays:
         raise ValueError("no segments")
+    if zero is not None:
+        return _pole_error_per_end(arrays, _vector("zero hold", zero, minimum=3))
 
     levels = np.array([segment.mean() for segment in arrays])
     spans = np.array([np.ptp(segment) for segment in arrays])
@@ -141,12 +150,7 @@ def pole_error_fit(segments, shared_offset=False):
         raise ValueError("too few samples for the fit")
 
     # least squares and standard error
-    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
-    if rank < matrix.shape[1]:
-        raise ValueError("pole-error fit is rank deficient")
-    residual = target - matrix @ solution
-    variance = residual @ residual / (rows - matrix.shape[1])
-    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+    solution, covariance, residual = _least_squares(matrix, target)
 
     return {
         "eps":          float(solution[0]),
@@ -157,8 +161,67 @@ def pole_error_fit(segments, shared_offset=False):
     }
 
 
-def pole_error(segments, shared_offset=False):
-    return pole_error_fit(segments, shared_offset)["eps"]
+# An end closer to zero than this carries too little of eps V to be read.
+SWING_END_MIN = 0.02
+
+
+def _least_squares(matrix, target):
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise ValueError("pole-error fit is rank deficient")
+    residual = target - matrix @ solution
+    variance = residual @ residual / (target.size - matrix.shape[1])
+    covariance = variance * np.linalg.inv(matrix.T @ matrix)
+    return solution, covariance, residual
+
+
+def _pole_error_per_end(ends, zero):
+    levels = np.array([segment.mean() for segment in ends])
+    if np.min(np.abs(levels)) < SWING_END_MIN:
+        raise ValueError(
+            f"a held end sits {1e3 * np.min(np.abs(levels)):.3g} mV from zero, "
+            f"closer than {1e3 * SWING_END_MIN:.0f} mV, so its eps is not defined")
+    if abs(zero.mean()) > 0.1 * np.min(np.abs(levels)):
+        raise ValueError(
+            f"the zero hold sits at {1e3 * zero.mean():.3g} mV, not near zero "
+            "against the held ends")
+
+    # design matrix: offset, then one eps per end
+    pieces = [zero, *ends]
+    rows = sum(segment.size - 1 for segment in pieces)
+    matrix = np.zeros((rows, 1 + len(ends)))
+    target = np.empty(rows)
+    matrix[:, 0] = 1.0
+    row = 0
+    for k, segment in enumerate(pieces):
+        count = segment.size - 1
+        if k:
+            matrix[row:row + count, k] = -segment[:-1]
+        target[row:row + count] = np.diff(segment)
+        row += count
+    # three residual degrees of freedom at least, or the standard error means little
+    if rows < matrix.shape[1] + 3:
+        raise ValueError("too few samples for the fit and its standard error")
+
+    solution, covariance, residual = _least_squares(matrix, target)
+    eps = solution[1:]
+    stderr = np.sqrt(np.diag(covariance)[1:])
+    worst = int(np.argmax(np.abs(eps)))
+    return {
+        "eps":             float(eps[worst]),
+        "eps_stderr":      float(stderr[worst]),
+        "eps_each":        [float(value) for value in eps],
+        "eps_stderr_each": [float(value) for value in stderr],
+        "offsets":         [float(solution[0])],
+        "offset_stderr":   float(np.sqrt(covariance[0, 0])),
+        "levels":          [float(value) for value in levels],
+        "zero_level":      float(zero.mean()),
+        "residual_rms":    float(np.sqrt(np.mean(residual ** 2))),
+    }
+
+
+def pole_error(segments, shared_offset=False, zero=None):
+    return pole_error_fit(segments, shared_offset, zero)["eps"]
 
 
 # ----------------------------------------------------------------------------
