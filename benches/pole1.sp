@@ -11,12 +11,13 @@
 * Input schedule
 * ----------------------------------------------------------------------------
 * The DAC is held at y1 = 1, so a differential input of 0.5 V integrates to
-* zero. Six cycles at +0.15 V ramp the output to +0.30 V, the swing end, and
-* twelve cycles at -0.15 V take it to -0.30 V. The post script fits the holds
-* (cycles 9-20 and 36-47) and checks the predictor on the ramp cycles.
-.param step=0.15
-vid vid 0 pwl(0 {0.5+step} {6*tper} {0.5+step} {6*tper+5n} 0.5
-+ {21*tper} 0.5 {21*tper+5n} {0.5-step} {33*tper} {0.5-step} {33*tper+5n} 0.5)
+* zero. The output holds at zero for eight cycles, three cycles at +0.3 V
+* ramp it to +0.30 V, the swing end, which holds for seven cycles, and six
+* cycles at -0.3 V take it to -0.30 V for the last seven.
+.param step=0.3
+vid vid 0 pwl(0 0.5 {8*tper} 0.5 {8*tper+5n} {0.5+step} {11*tper} {0.5+step}
++ {11*tper+5n} 0.5 {18*tper} 0.5 {18*tper+5n} {0.5-step} {24*tper} {0.5-step}
++ {24*tper+5n} 0.5)
 einp inp0 vcm0 vid 0 0.5
 einn inn0 vcm0 vid 0 -0.5
 rinp inp0 inp 1k
@@ -76,14 +77,24 @@ xm9  on  g8  sn8 vdd sg13_lv_pmos w=288u l=1u ng=24
 xm10 sp8 g10 vdd vdd sg13_lv_pmos w=144u l=2u ng=12
 xm11 sn8 g10 vdd vdd sg13_lv_pmos w=144u l=2u ng=12
 
-.ic v(xint1.xota.cmfb)=0.24 v(outp)=0.55 v(outn)=0.55 v(xint1.bp)=0.3 v(xint1.bn)=0.3
+* The common-mode loop settles by about a third per cycle, so the CMFB gate
+* starts at vbn, to which it settles within a few millivolts at every corner,
+* read from the first time point of a short run.
+.param cmfb_start=0.24
+.ic v(xint1.xota.cmfb)={cmfb_start} v(outp)=0.55 v(outn)=0.55 v(xint1.bp)=0.3 v(xint1.bn)=0.3
 + v(xint1.ap)=0.3 v(xint1.an)=0.3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(p1) v(p2)
+tran 1n 1n
+let start = v(vbn)[0]
+alterparam cmfb_start = $&start
+reset
+
+* device vectors are saved only when asked after the reset
+save v(outp) v(outn) v(p1) v(p2) v(xint1.xota.cmfb)
 + @n.xm4.nsg13_lv_nmos[vds]   @n.xm4.nsg13_lv_nmos[vdss]
 + @n.xm5.nsg13_lv_nmos[vds]   @n.xm5.nsg13_lv_nmos[vdss]
 + @n.xm6.nsg13_lv_nmos[vds]   @n.xm6.nsg13_lv_nmos[vdss]
@@ -92,12 +103,14 @@ save v(outp) v(outn) v(p1) v(p2)
 + @n.xm9.nsg13_lv_pmos[vds]   @n.xm9.nsg13_lv_pmos[vdss]
 + @n.xm10.nsg13_lv_pmos[vds]  @n.xm10.nsg13_lv_pmos[vdss]
 + @n.xm11.nsg13_lv_pmos[vds]  @n.xm11.nsg13_lv_pmos[vdss]
-* 48 periods and a quarter
-tran 20n 47.119140625u
+
+* 31 periods and a quarter
+tran 20n 30.517578125u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p2)
 let predict_end = v(p1)
+let cmfb = v(xint1.xota.cmfb)
 let m4  = abs(@n.xm4.nsg13_lv_nmos[vds])  - abs(@n.xm4.nsg13_lv_nmos[vdss])
 let m5  = abs(@n.xm5.nsg13_lv_nmos[vds])  - abs(@n.xm5.nsg13_lv_nmos[vdss])
 let m6  = abs(@n.xm6.nsg13_lv_nmos[vds])  - abs(@n.xm6.nsg13_lv_nmos[vdss])
@@ -106,7 +119,7 @@ let m8  = abs(@n.xm8.nsg13_lv_pmos[vds])  - abs(@n.xm8.nsg13_lv_pmos[vdss])
 let m9  = abs(@n.xm9.nsg13_lv_pmos[vds])  - abs(@n.xm9.nsg13_lv_pmos[vdss])
 let m10 = abs(@n.xm10.nsg13_lv_pmos[vds]) - abs(@n.xm10.nsg13_lv_pmos[vdss])
 let m11 = abs(@n.xm11.nsg13_lv_pmos[vds]) - abs(@n.xm11.nsg13_lv_pmos[vdss])
-wrdata pole.txt vod vocm phase_end predict_end
+wrdata pole.txt vod vocm phase_end predict_end cmfb
 wrdata stack.txt m4 m5 m6 m7 m8 m9 m10 m11 phase_end
 .endc
 .end

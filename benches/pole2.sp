@@ -10,12 +10,12 @@
 * Input schedule
 * ----------------------------------------------------------------------------
 * y1 = y2 = 1, so the DAC steps cancel and the held V1 alone is integrated
-* with a gain of -1/2. Five cycles of V1 ramp the output to +0.17 V, the
-* swing end, ten cycles of -V1 take it to -0.17 V, and V1 = 0 holds it.
-* The post script fits the two holds (cycles 9-27 and 42-61).
-.param step=0.068
-vid vid 0 pwl(0 {-step} {5*tper} {-step} {5*tper+5n} 0
-+ {28*tper} 0 {28*tper+5n} {step} {38*tper} {step} {38*tper+5n} 0)
+* with a gain of -1/2. V1 = 0 holds the output at zero for eight cycles, two
+* cycles of V1 ramp it to +0.17 V, the swing end, which holds for seven
+* cycles, and four cycles of -V1 take it to -0.17 V for the last seven.
+.param step=0.17
+vid vid 0 pwl(0 0 {8*tper} 0 {8*tper+5n} {-step} {10*tper} {-step} {10*tper+5n} 0
++ {17*tper} 0 {17*tper+5n} {step} {21*tper} {step} {21*tper+5n} 0)
 ev1p v1p0 vcm0 vid 0 0.5
 ev1n v1n0 vcm0 vid 0 -0.5
 rv1p v1p0 v1p 1k
@@ -46,14 +46,24 @@ xwp2   p2   0 cparasitic c=80f
 xwp1d  p1d  0 cparasitic c=60f
 xwp2d  p2d  0 cparasitic c=60f
 
-.ic v(xint2.xota.cmfb)=0.24 v(outp)=0.55 v(outn)=0.55 v(xint2.bp)=0.3 v(xint2.bn)=0.3
+* The common-mode loop settles by about a third per cycle, so the CMFB gate
+* starts at vbn, to which it settles within a few millivolts at every corner,
+* read from the first time point of a short run.
+.param cmfb_start=0.24
+.ic v(xint2.xota.cmfb)={cmfb_start} v(outp)=0.55 v(outn)=0.55 v(xint2.bp)=0.3 v(xint2.bn)=0.3
 + v(xint2.ap)=0.3 v(xint2.an)=0.3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(p1) v(p2)
+tran 1n 1n
+let start = v(vbn)[0]
+alterparam cmfb_start = $&start
+reset
+
+* device vectors are saved only when asked after the reset
+save v(outp) v(outn) v(p1) v(p2) v(xint2.xota.cmfb)
 + @n.xint2.xota.xm4.nsg13_lv_nmos[vds] @n.xint2.xota.xm4.nsg13_lv_nmos[vdss]
 + @n.xint2.xota.xm5.nsg13_lv_nmos[vds] @n.xint2.xota.xm5.nsg13_lv_nmos[vdss]
 + @n.xint2.xota.xm6.nsg13_lv_nmos[vds] @n.xint2.xota.xm6.nsg13_lv_nmos[vdss]
@@ -62,12 +72,14 @@ save v(outp) v(outn) v(p1) v(p2)
 + @n.xint2.xota.xm9.nsg13_lv_pmos[vds] @n.xint2.xota.xm9.nsg13_lv_pmos[vdss]
 + @n.xint2.xota.xm10.nsg13_lv_pmos[vds] @n.xint2.xota.xm10.nsg13_lv_pmos[vdss]
 + @n.xint2.xota.xm11.nsg13_lv_pmos[vds] @n.xint2.xota.xm11.nsg13_lv_pmos[vdss]
-* 62 periods
-tran 20n 60.546875u
+
+* 29 periods
+tran 20n 28.3203125u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p1)
 let predict_end = v(p2)
+let cmfb = v(xint2.xota.cmfb)
 let m4 = abs(@n.xint2.xota.xm4.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm4.nsg13_lv_nmos[vdss])
 let m5 = abs(@n.xint2.xota.xm5.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm5.nsg13_lv_nmos[vdss])
 let m6 = abs(@n.xint2.xota.xm6.nsg13_lv_nmos[vds]) - abs(@n.xint2.xota.xm6.nsg13_lv_nmos[vdss])
@@ -76,7 +88,7 @@ let m8 = abs(@n.xint2.xota.xm8.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm8.nsg13
 let m9 = abs(@n.xint2.xota.xm9.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm9.nsg13_lv_pmos[vdss])
 let m10 = abs(@n.xint2.xota.xm10.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm10.nsg13_lv_pmos[vdss])
 let m11 = abs(@n.xint2.xota.xm11.nsg13_lv_pmos[vds]) - abs(@n.xint2.xota.xm11.nsg13_lv_pmos[vdss])
-wrdata pole.txt vod vocm phase_end predict_end
+wrdata pole.txt vod vocm phase_end predict_end cmfb
 wrdata stack.txt m4 m5 m6 m7 m8 m9 m10 m11 phase_end
 .endc
 .end

@@ -12,11 +12,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import phase_ends, pole_error_fit, sample_at
 from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
-# hold segments and predictor-checked ramp cycles of each deck's schedule
+# fitted cycles of each hold and predictor-checked ramp cycles of each
+# deck's schedule, as [first, stop)
 SCHEDULES = {
-    "pole1": {"holds": [(9, 21), (36, 48)], "ramps": [(1, 6), (22, 33)]},
-    "pole2": {"holds": [(9, 28), (42, 62)], "ramps": []},
+    "pole1": {"zero": (2, 8), "high": (13, 18), "low": (26, 31), "ramps": [(9, 11), (19, 24)]},
+    "pole2": {"zero": (2, 8), "high": (11, 17), "low": (22, 29), "ramps": []},
 }
+for schedule in SCHEDULES.values():
+    schedule["holds"] = [schedule["high"], schedule["low"]]
+LIMIT = 2e-4
+# A fit whose standard error reaches a tenth of the limit cannot tell a pass
+# from a miss near the limit.
+STDERR_LIMIT = LIMIT / 10
 # A missing predictor misses by the whole step and an inverted one by twice
 # it. A working one misses by the OTA's finite-gain error of phase 1, about
 # 0.5 % of the output level, which the stored error on Cc then cancels.
@@ -44,7 +51,9 @@ def main():
     bench = sys.argv[1] if len(sys.argv) > 1 else ""
     if bench not in SCHEDULES:
         fail(f"first argument must name the bench's schedule: {', '.join(SCHEDULES)}")
-    holds, ramps = SCHEDULES[bench]["holds"], SCHEDULES[bench]["ramps"]
+    schedule = SCHEDULES[bench]
+    zero, ends, ramps = schedule["zero"], {"high": schedule["high"], "low": schedule["low"]}, \
+        schedule["ramps"]
 
     try:
         data = read_wrdata(run_path("pole.txt"), ["vod", "vocm", "phase_end", "predict_end"])
@@ -59,24 +68,37 @@ def main():
     except (SpiceDataError, ValueError) as error:
         fail(str(error))
 
-    if len(vod) < holds[-1][1]:
-        fail(f"only {len(vod)} integration phases in the record, need {holds[-1][1]}")
-    segments = [vod[start:stop] for start, stop in holds]
+    last = max(stop for _, stop in [zero, *ends.values()])
+    if len(vod) < last:
+        fail(f"only {len(vod)} integration phases in the record, need {last}")
     try:
-        fit = pole_error_fit(segments, shared_offset=True)
+        fit = pole_error_fit([vod[start:stop] for start, stop in ends.values()],
+                             zero=vod[zero[0]:zero[1]])
     except ValueError as error:
         fail(str(error))
 
+    # pole error at each swing end against the zero hold's offset
     print(f"pole_error = {abs(fit['eps']):.4e}")
     print(f"pole_error_signed = {fit['eps']:.4e}")
-    print(f"pole_fit_stderr = {fit['eps_stderr']:.3e}")
-    print(f"hold_level_high_v = {fit['levels'][0]:.4f}")
-    print(f"hold_level_low_v = {fit['levels'][1]:.4f}")
-    print(f"output_cm_v = {vocm[holds[0][0]:].mean():.4f}")
+    print(f"pole_fit_stderr = {max(fit['eps_stderr_each']):.3e}")
+    for level, eps, stderr, mean in zip(ends, fit["eps_each"], fit["eps_stderr_each"],
+                                        fit["levels"]):
+        print(f"pole_error_{level} = {eps:.4e}")
+        print(f"pole_fit_stderr_{level} = {stderr:.3e}")
+        print(f"hold_level_{level}_v = {mean:.4f}")
+    print(f"pole_offset_uv = {1e6 * fit['offsets'][0]:.3f}")
+    print(f"pole_offset_stderr_uv = {1e6 * fit['offset_stderr']:.3f}")
+    print(f"hold_level_zero_mv = {1e3 * fit['zero_level']:.3f}")
+    print(f"output_cm_v = {vocm[zero[0]:last].mean():.4f}")
+    print(f"output_cm_drift_mv = {1e3 * (vocm[zero[1] - 1] - vocm[zero[0]]):.3f}")
 
-    # stack margins at the last sample of each hold
+    # stack margins at the last sample of each swing end
+    # Device vectors that ngspice was not asked to save read as one constant.
+    if all(np.ptp(stack[device]) == 0 for device in STACK):
+        fail("every stack margin is constant through the record: were the device "
+             "vectors saved?")
     lowest = np.inf
-    for (start, stop), level in zip(holds, ("high", "low")):
+    for level, (start, stop) in ends.items():
         for device in STACK:
             margin = margins[device][stop - 1]
             lowest = min(lowest, margin)
@@ -94,6 +116,13 @@ def main():
             fail(f"the prediction misses the next integration result by {100 * worst:.2f} % "
                  f"of the step, more than {100 * PREDICTOR_TOLERANCE:.0f} %: is the predictor "
                  "branch connected?")
+
+    noisy = [level for level, stderr in zip(ends, fit["eps_stderr_each"])
+             if not stderr <= STDERR_LIMIT]
+    if noisy:
+        fail(f"pole fit at the {' and '.join(noisy)} end has a standard error above "
+             f"{STDERR_LIMIT:.0e}, a tenth of the limit: the holds are too short or "
+             "still settling")
 
 
 if __name__ == "__main__":

@@ -238,7 +238,8 @@ def test_pole_fit_recovers_the_leak(tmp_path, eps):
     for hold in fit["holds"]:
         assert np.max(np.abs(hold["fitted"] - hold["v"])) < 1e-8
         assert np.max(np.abs(hold["residual"])) < 1e-8
-    assert [hold["cycles"][0] for hold in fit["holds"]] == [9, 36]
+    assert [hold["cycles"][0] for hold in fit["holds"]] == \
+        [start for start, _ in plots.SCHEDULES["pole1"]["holds"]]
     assert fit["holds"][0]["v"].mean() == pytest.approx(0.30, abs=2e-3)
     assert fit["holds"][1]["v"].mean() == pytest.approx(-0.30, abs=2e-3)
 

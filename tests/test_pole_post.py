@@ -15,8 +15,8 @@ STACK = ("m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11")
 
 # per-cycle input offsets of the decks' schedules, in volts of output step
 SCHEDULES = {
-    "pole1": {"cycles": 49, "steps": [(0, 6, 0.05), (21, 33, -0.05)]},
-    "pole2": {"cycles": 63, "steps": [(0, 5, 0.034), (28, 38, -0.034)]},
+    "pole1": {"cycles": 32, "steps": [(8, 11, 0.1), (18, 24, -0.1)]},
+    "pole2": {"cycles": 30, "steps": [(9, 11, 0.085), (18, 22, -0.085)]},
 }
 
 
@@ -53,8 +53,10 @@ def integrator_record(folder, eps, bench="pole1", predictor="right", margins=Non
     np.savetxt(folder / "pole.txt", rows, header="time vod vocm phase_end predict_end",
                comments="")
 
+    # margins move only in the start-up, which is never sampled
     margins = margins or {device: 0.1 for device in STACK}
-    stack = np.column_stack([t] + [np.full_like(t, margins[device]) for device in STACK]
+    start_up = np.where(t < t[0] + 50e-9, 0.01, 0.0)
+    stack = np.column_stack([t] + [margins[device] + start_up for device in STACK]
                             + [integrate])
     np.savetxt(folder / "stack.txt", stack, header="time " + " ".join(STACK) + " phase_end",
                comments="")
@@ -83,11 +85,12 @@ def test_pole_post_recovers_the_leak(tmp_path, eps, bench):
     assert figure(result.stdout, "pole_error") == pytest.approx(abs(eps), rel=0.05)
 
 
-def test_pole1_holds_at_the_swing_ends(tmp_path):
-    integrator_record(tmp_path, 0.0)
-    result = run_post(tmp_path)
-    assert figure(result.stdout, "hold_level_high_v") == pytest.approx(0.30, abs=2e-3)
-    assert figure(result.stdout, "hold_level_low_v") == pytest.approx(-0.30, abs=2e-3)
+@pytest.mark.parametrize("bench, level", [("pole1", 0.30), ("pole2", 0.17)])
+def test_holds_at_the_swing_ends(tmp_path, bench, level):
+    integrator_record(tmp_path, 0.0, bench)
+    result = run_post(tmp_path, bench)
+    assert figure(result.stdout, "hold_level_high_v") == pytest.approx(level, abs=2e-3)
+    assert figure(result.stdout, "hold_level_low_v") == pytest.approx(-level, abs=2e-3)
 
 
 def test_right_predictor_passes(tmp_path):
@@ -144,3 +147,14 @@ def test_pole_post_fails_on_a_short_record(tmp_path):
     (tmp_path / "pole.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
+
+
+def test_pole_post_fails_on_unsaved_device_vectors(tmp_path):
+    integrator_record(tmp_path, 1e-5)
+    rows = np.loadtxt(tmp_path / "stack.txt", skiprows=1)
+    rows[:, 1:-1] = rows[0, 1:-1]
+    header = (tmp_path / "stack.txt").read_text().splitlines()[0]
+    np.savetxt(tmp_path / "stack.txt", rows, header=header, comments="")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "constant" in result.stderr
