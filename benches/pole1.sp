@@ -5,19 +5,19 @@
 .include $ROOT/netlist/nyala_int1_core.sp
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
-.options reltol=1e-4 chgtol=1e-18 rshunt=1e12 method=trap num_threads=1
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 method=trap num_threads=1
 
 * ----------------------------------------------------------------------------
 * Input schedule
 * ----------------------------------------------------------------------------
 * The DAC is held at y1 = 1, so a differential input of 0.5 V integrates to
-* zero. The output holds at zero for eight cycles, three cycles at +0.3 V
-* ramp it to +0.30 V, the swing end, which holds for seven cycles, and six
-* cycles at -0.3 V take it to -0.30 V for the last seven.
-.param step=0.3
-vid vid 0 pwl(0 0.5 {8*tper} 0.5 {8*tper+5n} {0.5+step} {11*tper} {0.5+step}
-+ {11*tper+5n} 0.5 {18*tper} 0.5 {18*tper+5n} {0.5-step} {24*tper} {0.5-step}
-+ {24*tper+5n} 0.5)
+* zero. The output holds at zero for ten cycles, two cycles at +0.45 V ramp
+* it to +0.30 V, the swing end, which holds for six cycles, and four cycles
+* at -0.45 V take it to -0.30 V for the last six.
+.param step=0.45
+vid vid 0 pwl(0 0.5 {10*tper} 0.5 {10*tper+5n} {0.5+step} {12*tper} {0.5+step}
++ {12*tper+5n} 0.5 {18*tper} 0.5 {18*tper+5n} {0.5-step} {22*tper} {0.5-step}
++ {22*tper+5n} 0.5)
 einp inp0 vcm0 vid 0 0.5
 einn inn0 vcm0 vid 0 -0.5
 rinp inp0 inp 1k
@@ -104,8 +104,8 @@ save v(outp) v(outn) v(p1) v(p2) v(xint1.xota.cmfb)
 + @n.xm10.nsg13_lv_pmos[vds]  @n.xm10.nsg13_lv_pmos[vdss]
 + @n.xm11.nsg13_lv_pmos[vds]  @n.xm11.nsg13_lv_pmos[vdss]
 
-* 31 periods and a quarter
-tran 20n 30.517578125u
+* 28 periods and a quarter
+tran 20n 27.587890625u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p2)

@@ -4,18 +4,18 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
-.options reltol=1e-4 chgtol=1e-18 rshunt=1e12 method=trap num_threads=1
+.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 method=trap num_threads=1
 
 * ----------------------------------------------------------------------------
 * Input schedule
 * ----------------------------------------------------------------------------
 * y1 = y2 = 1, so the DAC steps cancel and the held V1 alone is integrated
-* with a gain of -1/2. V1 = 0 holds the output at zero for eight cycles, two
-* cycles of V1 ramp it to +0.17 V, the swing end, which holds for seven
-* cycles, and four cycles of -V1 take it to -0.17 V for the last seven.
+* with a gain of -1/2. V1 = 0 holds the output at zero for ten cycles, two
+* cycles of V1 ramp it to +0.17 V, the swing end, which holds for six cycles,
+* and four cycles of -V1 take it to -0.17 V for the last six.
 .param step=0.17
-vid vid 0 pwl(0 0 {8*tper} 0 {8*tper+5n} {-step} {10*tper} {-step} {10*tper+5n} 0
-+ {17*tper} 0 {17*tper+5n} {step} {21*tper} {step} {21*tper+5n} 0)
+vid vid 0 pwl(0 0 {10*tper} 0 {10*tper+5n} {-step} {12*tper} {-step} {12*tper+5n} 0
++ {18*tper} 0 {18*tper+5n} {step} {22*tper} {step} {22*tper+5n} 0)
 ev1p v1p0 vcm0 vid 0 0.5
 ev1n v1n0 vcm0 vid 0 -0.5
 rv1p v1p0 v1p 1k
@@ -73,8 +73,8 @@ save v(outp) v(outn) v(p1) v(p2) v(xint2.xota.cmfb)
 + @n.xint2.xota.xm10.nsg13_lv_pmos[vds] @n.xint2.xota.xm10.nsg13_lv_pmos[vdss]
 + @n.xint2.xota.xm11.nsg13_lv_pmos[vds] @n.xint2.xota.xm11.nsg13_lv_pmos[vdss]
 
-* 29 periods
-tran 20n 28.3203125u
+* 28 periods
+tran 20n 27.34375u
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p1)

@@ -15,8 +15,8 @@ from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 # fitted cycles of each hold and predictor-checked ramp cycles of each
 # deck's schedule, as [first, stop)
 SCHEDULES = {
-    "pole1": {"zero": (2, 8), "high": (13, 18), "low": (26, 31), "ramps": [(9, 11), (19, 24)]},
-    "pole2": {"zero": (2, 8), "high": (11, 17), "low": (22, 29), "ramps": []},
+    "pole1": {"zero": (5, 10), "high": (14, 18), "low": (24, 28), "ramps": [(11, 12), (19, 22)]},
+    "pole2": {"zero": (5, 10), "high": (13, 18), "low": (23, 28), "ramps": []},
 }
 for schedule in SCHEDULES.values():
     schedule["holds"] = [schedule["high"], schedule["low"]]

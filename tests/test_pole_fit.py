@@ -2,18 +2,11 @@
 # test_pole_fit.py  pole error of each swing end against a zero hold
 # ----------------------------------------------------------------------------
 
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from model.measure import pole_error, pole_error_fit
-
-ROOT = Path(__file__).resolve().parents[1]
-PERIOD = 976.5625e-9
-STACK = ("m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11")
+from test_pole_post import figure, integrator_record, run_post
 
 
 def hold(level, cycles, eps, offset, noise=0.0, seed=0):
@@ -107,3 +100,53 @@ def test_fit_rejects_a_bad_record():
     broken[4] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         pole_error_fit([broken], zero=hold(0.0, 8, 0.0, 0.0))
+
+
+# ----------------------------------------------------------------------------
+# Post script
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", ["pole1", "pole2"])
+@pytest.mark.parametrize("leaks", [(3.9e-4, 0.0), (0.0, 3.9e-4)])
+def test_post_reads_a_one_sided_leak_at_its_end(tmp_path, bench, leaks):
+    integrator_record(tmp_path, leaks, bench)
+    result = run_post(tmp_path, bench)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "pole_error") == pytest.approx(3.9e-4, rel=0.01)
+    assert figure(result.stdout, "pole_error_high") == pytest.approx(leaks[0], abs=4e-6)
+    assert figure(result.stdout, "pole_error_low") == pytest.approx(leaks[1], abs=4e-6)
+
+
+def test_post_passes_both_ends_inside_the_limit(tmp_path):
+    integrator_record(tmp_path, (1e-4, 5e-5))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "pole_error") == pytest.approx(1e-4, rel=0.01)
+    assert figure(result.stdout, "pole_error_signed") == pytest.approx(1e-4, rel=0.01)
+    assert figure(result.stdout, "pole_error_low") == pytest.approx(5e-5, rel=0.02)
+
+
+@pytest.mark.parametrize("bench", ["pole1", "pole2"])
+def test_post_fails_on_a_noisy_short_record(tmp_path, bench):
+    # 30 uV per cycle over these holds gives a standard error near 7e-5
+    integrator_record(tmp_path, 1e-4, bench, noise=30e-6)
+    result = run_post(tmp_path, bench)
+    assert result.returncode != 0
+    assert figure(result.stdout, "pole_fit_stderr") > 2e-5
+    assert "standard error" in result.stderr
+
+
+def test_post_fails_on_a_garbled_record(tmp_path):
+    integrator_record(tmp_path, 1e-5)
+    lines = (tmp_path / "pole.txt").read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    (tmp_path / "pole.txt").write_text("\n".join(lines) + "\n")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "pole.txt" in result.stderr
+
+
+def test_post_fails_without_a_record(tmp_path):
+    result = run_post(tmp_path, "pole2")
+    assert result.returncode != 0
+    assert "pole.txt" in result.stderr

@@ -15,16 +15,20 @@ STACK = ("m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11")
 
 # per-cycle input offsets of the decks' schedules, in volts of output step
 SCHEDULES = {
-    "pole1": {"cycles": 32, "steps": [(8, 11, 0.1), (18, 24, -0.1)]},
-    "pole2": {"cycles": 30, "steps": [(9, 11, 0.085), (18, 22, -0.085)]},
+    "pole1": {"cycles": 29, "steps": [(10, 12, 0.15), (18, 22, -0.15)]},
+    "pole2": {"cycles": 29, "steps": [(11, 13, 0.085), (19, 23, -0.085)]},
 }
 
 
-def integrator_record(folder, eps, bench="pole1", predictor="right", margins=None):
+def integrator_record(folder, eps, bench="pole1", predictor="right", margins=None,
+                      noise=0.0):
     """Write pole.txt and stack.txt of an integrator leaking by eps.
 
-    In phase 1 of cycle k the output shows the prediction of cycle k, in
-    phase 2 the result, so each phase's end samples one of them."""
+    eps may be a pair, the leak above and below zero. In phase 1 of cycle k
+    the output shows the prediction of cycle k, in phase 2 the result, so
+    each phase's end samples one of them."""
+    above, below = eps if isinstance(eps, tuple) else (eps, eps)
+    rng = np.random.default_rng(5)
     schedule = SCHEDULES[bench]
     cycles = schedule["cycles"]
     steps = np.zeros(cycles)
@@ -32,7 +36,8 @@ def integrator_record(folder, eps, bench="pole1", predictor="right", margins=Non
         steps[start:stop] = step
     results, predictions, level = [], [], 0.0
     for step in steps:
-        new = (1 - eps) * level + step + 2e-6
+        leak = above if level > 0 else below
+        new = (1 - leak) * level + step + 2e-6 + noise * rng.standard_normal()
         predictions.append({"right": new, "missing": level,
                             "inverted": level - (new - level)}[predictor])
         results.append(new)
