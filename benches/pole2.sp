@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
-.options reltol=1e-3 chgtol=1e-16 rshunt=1e12 method=trap num_threads=1
+.options reltol=1e-3 chgtol=1e-18 rshunt=1e12 method=trap num_threads=1
 
 * ----------------------------------------------------------------------------
 * Input schedule
