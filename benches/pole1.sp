@@ -5,6 +5,9 @@
 .include $ROOT/netlist/nyala_int1_core.sp
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
+* Charge errors of the default chgtol would swamp the fitted steps. At 1e-16
+* and reltol 1e-3 they add a common offset that the zero hold removes, and
+* each end's pole error stays within 1.1e-6 of a run at 1e-18 and 1e-4.
 .options reltol=1e-3 chgtol=1e-16 rshunt=1e12 method=trap num_threads=1
 
 * ----------------------------------------------------------------------------

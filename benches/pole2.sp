@@ -4,6 +4,8 @@
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int2.sp
 .include $ROOT/benches/common_sources.inc
+* Charge errors of the default chgtol would swamp the fitted steps. chgtol
+* stays at 1e-18 because 1e-16 scatters this core's steps by 1.5 uV.
 .options reltol=1e-3 chgtol=1e-18 rshunt=1e12 method=trap num_threads=1
 
 * ----------------------------------------------------------------------------

@@ -12,12 +12,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import phase_ends, pole_error_fit, sample_at
 from model.spice_data import SpiceDataError, fail, read_wrdata, run_path
 
-# fitted cycles of each hold and predictor-checked ramp cycles of each
-# deck's schedule, as [first, stop)
+# Fitted samples of each hold and predictor-checked ramp cycles, as
+# [first, stop). The zero hold's first five cycles are left to the common
+# mode, which starts up to 5 mV off at ff_hot. Each end drops the samples
+# whose step still settles from the ramp (two in pole1, one in pole2). Four
+# or five samples per end hold the standard error below 1e-6 at every
+# corner, against 2e-5 allowed, and fewer would rest each end on two steps.
 SCHEDULES = {
     "pole1": {"zero": (5, 10), "high": (14, 18), "low": (24, 28), "ramps": [(11, 12), (19, 22)]},
     "pole2": {"zero": (5, 10), "high": (13, 18), "low": (23, 28), "ramps": []},
 }
+# the plot of the fit reads the swing ends as holds
 for schedule in SCHEDULES.values():
     schedule["holds"] = [schedule["high"], schedule["low"]]
 LIMIT = 2e-4
