@@ -15,16 +15,20 @@ STACK = ("m4", "m5", "m6", "m7", "m8", "m9", "m10", "m11")
 
 # per-cycle input offsets of the decks' schedules, in volts of output step
 SCHEDULES = {
-    "pole1": {"cycles": 49, "steps": [(0, 6, 0.05), (21, 33, -0.05)]},
-    "pole2": {"cycles": 63, "steps": [(0, 5, 0.034), (28, 38, -0.034)]},
+    "pole1": {"cycles": 29, "steps": [(10, 12, 0.15), (18, 22, -0.15)]},
+    "pole2": {"cycles": 29, "steps": [(11, 13, 0.085), (19, 23, -0.085)]},
 }
 
 
-def integrator_record(folder, eps, bench="pole1", predictor="right", margins=None):
+def integrator_record(folder, eps, bench="pole1", predictor="right", margins=None,
+                      noise=0.0):
     """Write pole.txt and stack.txt of an integrator leaking by eps.
 
-    In phase 1 of cycle k the output shows the prediction of cycle k, in
-    phase 2 the result, so each phase's end samples one of them."""
+    eps may be a pair, the leak above and below zero. In phase 1 of cycle k
+    the output shows the prediction of cycle k, in phase 2 the result, so
+    each phase's end samples one of them."""
+    above, below = eps if isinstance(eps, tuple) else (eps, eps)
+    rng = np.random.default_rng(5)
     schedule = SCHEDULES[bench]
     cycles = schedule["cycles"]
     steps = np.zeros(cycles)
@@ -32,7 +36,8 @@ def integrator_record(folder, eps, bench="pole1", predictor="right", margins=Non
         steps[start:stop] = step
     results, predictions, level = [], [], 0.0
     for step in steps:
-        new = (1 - eps) * level + step + 2e-6
+        leak = above if level > 0 else below
+        new = (1 - leak) * level + step + 2e-6 + noise * rng.standard_normal()
         predictions.append({"right": new, "missing": level,
                             "inverted": level - (new - level)}[predictor])
         results.append(new)
@@ -53,8 +58,10 @@ def integrator_record(folder, eps, bench="pole1", predictor="right", margins=Non
     np.savetxt(folder / "pole.txt", rows, header="time vod vocm phase_end predict_end",
                comments="")
 
+    # margins move only in the start-up, which is never sampled
     margins = margins or {device: 0.1 for device in STACK}
-    stack = np.column_stack([t] + [np.full_like(t, margins[device]) for device in STACK]
+    start_up = np.where(t < t[0] + 50e-9, 0.01, 0.0)
+    stack = np.column_stack([t] + [margins[device] + start_up for device in STACK]
                             + [integrate])
     np.savetxt(folder / "stack.txt", stack, header="time " + " ".join(STACK) + " phase_end",
                comments="")
@@ -83,11 +90,12 @@ def test_pole_post_recovers_the_leak(tmp_path, eps, bench):
     assert figure(result.stdout, "pole_error") == pytest.approx(abs(eps), rel=0.05)
 
 
-def test_pole1_holds_at_the_swing_ends(tmp_path):
-    integrator_record(tmp_path, 0.0)
-    result = run_post(tmp_path)
-    assert figure(result.stdout, "hold_level_high_v") == pytest.approx(0.30, abs=2e-3)
-    assert figure(result.stdout, "hold_level_low_v") == pytest.approx(-0.30, abs=2e-3)
+@pytest.mark.parametrize("bench, level", [("pole1", 0.30), ("pole2", 0.17)])
+def test_holds_at_the_swing_ends(tmp_path, bench, level):
+    integrator_record(tmp_path, 0.0, bench)
+    result = run_post(tmp_path, bench)
+    assert figure(result.stdout, "hold_level_high_v") == pytest.approx(level, abs=2e-3)
+    assert figure(result.stdout, "hold_level_low_v") == pytest.approx(-level, abs=2e-3)
 
 
 def test_right_predictor_passes(tmp_path):
@@ -144,3 +152,14 @@ def test_pole_post_fails_on_a_short_record(tmp_path):
     (tmp_path / "pole.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
+
+
+def test_pole_post_fails_on_unsaved_device_vectors(tmp_path):
+    integrator_record(tmp_path, 1e-5)
+    rows = np.loadtxt(tmp_path / "stack.txt", skiprows=1)
+    rows[:, 1:-1] = rows[0, 1:-1]
+    header = (tmp_path / "stack.txt").read_text().splitlines()[0]
+    np.savetxt(tmp_path / "stack.txt", rows, header=header, comments="")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "constant" in result.stderr
