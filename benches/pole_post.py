@@ -22,9 +22,6 @@ SCHEDULES = {
     "pole1": {"zero": (5, 10), "high": (14, 18), "low": (24, 28), "ramps": [(11, 12), (19, 22)]},
     "pole2": {"zero": (5, 10), "high": (13, 18), "low": (23, 28), "ramps": []},
 }
-# the plot of the fit reads the swing ends as holds
-for schedule in SCHEDULES.values():
-    schedule["holds"] = [schedule["high"], schedule["low"]]
 LIMIT = 2e-4
 # A fit whose standard error reaches a tenth of the limit cannot tell a pass
 # from a miss near the limit.

@@ -206,7 +206,7 @@ def plot_spectrum(path, transistors, model, corner, netlist):
 # ----------------------------------------------------------------------------
 
 def pole_fit(path, bench="pole1"):
-    """Per-cycle output at each hold, the shared-offset fit and its residuals."""
+    """Per-cycle output at each swing end, each end's fit against the zero hold's offset."""
     if bench not in SCHEDULES:
         raise PlotError(f"no hold schedule for bench {bench}")
     try:
@@ -215,26 +215,30 @@ def pole_fit(path, bench="pole1"):
         vod = sample_at(data["scale"], data["vod"], instants)
     except (SpiceDataError, ValueError) as error:
         raise PlotError(str(error)) from None
-    holds = SCHEDULES[bench]["holds"]
-    if len(vod) < holds[-1][1]:
-        raise PlotError(f"{path}: {len(vod)} integration phases, the holds need {holds[-1][1]}")
-    segments = [vod[start:stop] for start, stop in holds]
+    schedule = SCHEDULES[bench]
+    windows = [schedule["high"], schedule["low"]]
+    last = max(stop for _, stop in [schedule["zero"], *windows])
+    if len(vod) < last:
+        raise PlotError(f"{path}: {len(vod)} integration phases, the holds need {last}")
+    segments = [vod[start:stop] for start, stop in windows]
+    zero = vod[slice(*schedule["zero"])]
     try:
-        fit = pole_error_fit(segments, shared_offset=True)
+        fit = pole_error_fit(segments, zero=zero)
     except ValueError as error:
         raise PlotError(f"{path}: {error}") from None
 
-    eps, offset = fit["eps"], fit["offsets"][0]
+    offset = fit["offsets"][0]
     result = []
-    for (start, stop), segment in zip(holds, segments):
+    for (start, stop), segment, eps, stderr in zip(windows, segments, fit["eps_each"],
+                                                   fit["eps_stderr_each"]):
         fitted = np.empty(segment.size)
         fitted[0] = segment[0]
         for n in range(1, segment.size):
             fitted[n] = fitted[n - 1] + offset - eps * fitted[n - 1]
         residual = np.diff(segment) - (offset - eps * segment[:-1])
         result.append({"cycles": np.arange(start, stop), "v": segment, "fitted": fitted,
-                       "residual": residual})
-    return {"eps": eps, "eps_stderr": fit["eps_stderr"], "offset": offset,
+                       "residual": residual, "eps": eps, "eps_stderr": stderr})
+    return {"eps": fit["eps"], "eps_stderr": fit["eps_stderr"], "offset": offset,
             "holds": result, "residual_rms": fit["residual_rms"]}
 
 
@@ -244,13 +248,14 @@ def plot_pole_fit(path, fit, corner, netlist, stage="First"):
     for hold, color in zip(fit["holds"], ("tab:blue", "tab:red")):
         start = hold["v"][0]
         upper.plot(hold["cycles"], 1e6 * (hold["v"] - start), "o", markersize=3, color=color,
-                   label=f"held at {hold['v'].mean():+.3f} V")
+                   label=f"held at {hold['v'].mean():+.3f} V, pole error "
+                         f"{hold['eps']:.3g} ± {hold['eps_stderr']:.1g}")
         upper.plot(hold["cycles"], 1e6 * (hold["fitted"] - start), "-", linewidth=1,
                    color=color)
         lower.plot(hold["cycles"][1:], 1e6 * hold["residual"], "o-", markersize=3,
                    linewidth=0.8, color=color)
     upper.plot([], [], "-", color="black", linewidth=1,
-               label=f"fit, pole error {fit['eps']:.3g} ± {fit['eps_stderr']:.1g}")
+               label=f"fit against the zero hold's offset of {1e6 * fit['offset']:.3g} µV")
     upper.set_title(f"{stage} integrator output at a held input")
     upper.set_ylabel("V1 - first sample (µV)")
     upper.legend(fontsize=8)

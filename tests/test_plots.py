@@ -236,12 +236,22 @@ def test_pole_fit_recovers_the_leak(tmp_path, eps):
     assert fit["eps"] == pytest.approx(eps, rel=0.05)
     assert fit["offset"] == pytest.approx(2e-6, rel=0.05)
     for hold in fit["holds"]:
+        assert hold["eps"] == pytest.approx(eps, rel=0.05)
         assert np.max(np.abs(hold["fitted"] - hold["v"])) < 1e-8
         assert np.max(np.abs(hold["residual"])) < 1e-8
+    schedule = plots.SCHEDULES["pole1"]
     assert [hold["cycles"][0] for hold in fit["holds"]] == \
-        [start for start, _ in plots.SCHEDULES["pole1"]["holds"]]
+        [schedule["high"][0], schedule["low"][0]]
     assert fit["holds"][0]["v"].mean() == pytest.approx(0.30, abs=2e-3)
     assert fit["holds"][1]["v"].mean() == pytest.approx(-0.30, abs=2e-3)
+
+
+@pytest.mark.parametrize("leaks", [(3.9e-4, 0.0), (0.0, 3.9e-4)])
+def test_pole_fit_shows_a_leak_at_one_end(tmp_path, leaks):
+    integrator_record(tmp_path, leaks)
+    fit = plots.pole_fit(tmp_path / "pole.txt", "pole1")
+    assert [hold["eps"] for hold in fit["holds"]] == pytest.approx(list(leaks), abs=2e-6)
+    assert fit["eps"] == pytest.approx(3.9e-4, rel=0.02)
 
 
 def test_pole_fit_rejects_short_and_missing_records(tmp_path):
