@@ -10,13 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import mash_chunks  # noqa: E402
-from model.measure import combine, sndr_db, supply_power_mw  # noqa: E402
+from model.measure import combine, sndr_figures, supply_power_mw  # noqa: E402
 
 WARMUP = 32
-# One tone period. Two would put the tone in bin 2 with noise read in bins 4
-# to 8, but 2080 cycles cost about 90 minutes of one thread, beyond the
-# bench's hour. With the tone in bin 1 the noise is read in bins 3 and 4,
-# which hold 95% of the in-band noise under second-order shaping.
+# One tone period, because two cost about 90 minutes of one thread. The tone
+# and its harmonics are fitted at the known frequency and only the tone is
+# subtracted, so the harmonics in bins 2 and 3 count with the noise in bins
+# 1 to 4.
 RECORD = 1024
 # combine() drops the first cycle, and cycle_samples needs two more periods
 # after the last cycle's V1
@@ -53,7 +53,10 @@ def figures(data, samples, vdd, record):
     t_end = samples["t_end"]
     values = {}
     if record >= RECORD:
-        values["sndr_db"] = f"{sndr_db(y[WARMUP:WARMUP + RECORD], TONE_BIN, BAND_BINS):.2f}"
+        spectrum = sndr_figures(y[WARMUP:WARMUP + RECORD], TONE_BIN, BAND_BINS)
+        values["sndr_db"] = f"{spectrum['sndr_db']:.2f}"
+        values["hd2_dbc"] = f"{spectrum['hd2_dbc']:.1f}"
+        values["hd3_dbc"] = f"{spectrum['hd3_dbc']:.1f}"
     else:
         print(f"note: {record} record cycles hold no whole tone period, sndr_db left out",
               file=sys.stderr)

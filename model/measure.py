@@ -4,6 +4,7 @@
 
 import numpy as np
 from scipy.integrate import trapezoid
+from scipy.signal.windows import tukey
 
 G1   = 1 / 3
 G2   = 1 / 6
@@ -293,21 +294,55 @@ def coherent_tone(n_samples, tone_bin, amplitude, phase=0.0):
     return amplitude * np.sin(2 * np.pi * tone_bin * n / n_samples + phase)
 
 
-def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
-    """SNDR (dB) of a coherent tone inside bins 1..band_bins.
-
-    The signal takes tone_bin - 1 to tone_bin + 1. Bins 0 and 1 are the DC
-    main lobe, so a tone in bin 1 shares its lower bin with DC. Every other
-    bin from 2 to band_bins is noise and distortion.
-    """
-    samples = _vector("samples", samples, minimum=8)
-    size = samples.size
+def _taper(size, window):
     if window == "hann_periodic":
-        taper = np.hanning(size + 1)[:-1]
-    elif window == "hann_symmetric":
-        taper = np.hanning(size)
-    else:
-        raise ValueError(f"unknown window '{window}'")
+        return np.hanning(size + 1)[:-1]
+    if window == "hann_symmetric":
+        return np.hanning(size)
+    raise ValueError(f"unknown window '{window}'")
+
+
+# share of the record over which the fit's weights taper at each end
+FIT_TAPER = 0.5
+
+
+def tone_fit(samples, tone_bin, harmonics=3):
+    """Amplitudes of the tone and its harmonics, and the record without the tone.
+
+    DC, and a sine and a cosine at each harmonic of tone_bin up to harmonics,
+    are fitted together, and only DC and the tone are subtracted. The fit is
+    weighted by a Tukey window. An unweighted fit also takes in the
+    record-boundary step of the shaped noise, which costs about 20 dB on a
+    1024-cycle record of the ideal modulator with a 5 mV offset. Under a Hann
+    weight a tone in bin 1 overlaps its second harmonic, and the fit then
+    reads the noise several dB high; the Tukey window's flat middle keeps
+    them apart.
+    """
+    samples = _vector("samples", samples, minimum=64)
+    size = samples.size
+    weight = tukey(size + 1, FIT_TAPER)[:-1]
+    columns = [np.ones(size)]
+    for order in range(1, harmonics + 1):
+        angle = 2 * np.pi * order * tone_bin * np.arange(size) / size
+        columns += [np.sin(angle), np.cos(angle)]
+    basis = np.column_stack(columns)
+    solution, _, rank, _ = np.linalg.lstsq(basis * weight[:, None], samples * weight,
+                                           rcond=None)
+    if rank < basis.shape[1]:
+        raise ValueError("tone fit is rank deficient")
+    amplitudes = np.hypot(solution[1::2], solution[2::2])
+    return amplitudes, samples - basis[:, :3] @ solution[:3]
+
+
+def sndr_figures(samples, tone_bin, band_bins, window="hann_periodic"):
+    """SNDR (dB), hd2_dbc and hd3_dbc of a coherent tone inside bins 1..band_bins.
+
+    The tone and DC are fitted at the known frequency and subtracted, and
+    every windowed residual bin from 1 to band_bins counts as noise and
+    distortion, harmonics included. The harmonics' levels come from the fit.
+    """
+    samples = _vector("samples", samples, minimum=64)
+    size = samples.size
     if not (int(tone_bin) == tone_bin and int(band_bins) == band_bins):
         raise ValueError("tone_bin and band_bins must be integers")
     tone_bin, band_bins = int(tone_bin), int(band_bins)
@@ -315,17 +350,31 @@ def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
         raise ValueError(f"band_bins {band_bins} must lie below N/2 = {size // 2}")
     if not 1 <= tone_bin <= band_bins:
         raise ValueError(f"tone bin {tone_bin} is not inside the band 1..{band_bins}")
+    if 3 * tone_bin >= size // 2:
+        raise ValueError(f"third harmonic of bin {tone_bin} lies beyond N/2 = {size // 2}")
 
-    power = np.abs(np.fft.rfft(samples * taper)) ** 2
-    signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
-    noise_bins = [k for k in range(2, band_bins + 1) if k not in signal_bins]
-    if not noise_bins:
-        raise ValueError("band holds no noise bins")
-    noise = power[noise_bins].sum()
-    signal = power[signal_bins].sum()
+    taper = _taper(size, window)
+    amplitudes, residual = tone_fit(samples, tone_bin)
+    spectrum = np.abs(np.fft.rfft(residual * taper))
+    tone_peak = amplitudes[0] * taper.sum() / 2
+    if not tone_peak > 0:
+        raise ValueError("the record holds no tone")
+    largest = int(np.argmax(spectrum[1:band_bins + 1])) + 1
+    if spectrum[largest] >= tone_peak:
+        raise ValueError(f"bin {largest} of the residual exceeds the tone in bin {tone_bin}")
+
+    noise = 2 * np.sum(spectrum[1:band_bins + 1] ** 2) / (size * np.sum(taper ** 2))
     if noise <= 0:
         raise ValueError("in-band noise is exactly zero")
-    return float(10 * np.log10(signal / noise))
+    return {
+        "sndr_db": float(10 * np.log10(amplitudes[0] ** 2 / 2 / noise)),
+        "hd2_dbc": float(20 * np.log10(amplitudes[1] / amplitudes[0])),
+        "hd3_dbc": float(20 * np.log10(amplitudes[2] / amplitudes[0])),
+    }
+
+
+def sndr_db(samples, tone_bin, band_bins, window="hann_periodic"):
+    return sndr_figures(samples, tone_bin, band_bins, window)["sndr_db"]
 
 
 # ----------------------------------------------------------------------------

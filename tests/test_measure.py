@@ -10,7 +10,8 @@ from model.mash import simulate
 from model.measure import (coherent_tone, combine, converged, e1_leak,
                            in_band_noise, integrated_power, loop_gain_from_middlebrook,
                            phase_margin, pole_error, pole_error_fit,
-                           sample_at, settling_error_pct, sndr_db, supply_power_mw)
+                           sample_at, settling_error_pct, sndr_db, sndr_figures,
+                           supply_power_mw)
 
 BOLTZMANN = 1.380649e-23
 HOT       = 358.15
@@ -261,46 +262,88 @@ def test_in_band_noise_rejects_bad_input():
 SIZE = 2048
 
 
-def test_window_leakage():
+def known_residual_sndr(output, u, amplitude, band_bins):
+    """SNDR against the known input, read under the same window and bins."""
+    residual = np.asarray(output, dtype=float) - u
+    window = np.hanning(residual.size + 1)[:-1]
+    residual = residual - np.sum(residual * window) / np.sum(window)
+    power = np.abs(np.fft.rfft(residual * window)) ** 2
+    noise = 2 * power[1:band_bins + 1].sum() / (residual.size * np.sum(window ** 2))
+    return 10 * np.log10(amplitude ** 2 / 2 / noise)
+
+
+def ideal_record(size, tone_bin, amplitude, offset=0.0, hd2_dbc=None):
+    """Combined output of the ideal modulator, size codes, and its input."""
+    n = np.arange(size + 1)
+    u = offset + amplitude * np.sin(2 * np.pi * tone_bin * n / size)
+    if hd2_dbc is not None:
+        u = u + amplitude * 10 ** (hd2_dbc / 20) * np.cos(4 * np.pi * tone_bin * n / size)
+    return VREF * simulate(u)["y"], u[:-1]
+
+
+def test_a_clean_tone_leaves_no_residual():
     rng = np.random.default_rng(5)
-    tone = coherent_tone(SIZE, 2, 1.0, phase=0.3) + 1e-9 * rng.standard_normal(SIZE)
-    assert sndr_db(tone, 2, 8) > 120
-    assert sndr_db(tone, 2, 8, window="hann_symmetric") < 100
+    tone = coherent_tone(SIZE, 2, 1.0, phase=0.3) + 0.2 + 1e-9 * rng.standard_normal(SIZE)
+    assert sndr_db(tone, 2, 8) > 160
 
 
 def test_sndr_known_white_noise():
     rng = np.random.default_rng(6)
     amplitude, sigma, band = 0.5, 1e-3, 512
-    noise_bins = band - 1 - 3
-    expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * noise_bins / (SIZE / 2)))
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * band / (SIZE / 2)))
     record = coherent_tone(SIZE, 20, amplitude) + sigma * rng.standard_normal(SIZE) + 0.1
     assert sndr_db(record, 20, band) == pytest.approx(expected, abs=0.5)
+    assert sndr_db(2 * record, 20, band) == pytest.approx(expected, abs=0.5)
+    # noise of twice the rms reads 6 dB lower
+    louder = coherent_tone(SIZE, 20, amplitude) + 2 * sigma * rng.standard_normal(SIZE)
+    assert sndr_db(louder, 20, band) == pytest.approx(expected - 6.02, abs=0.5)
 
 
-def test_sndr_ideal_mash():
-    warm_up = 128
-    n = np.arange(SIZE + warm_up)
-    stream = mash_model(0.25 * np.sin(2 * np.pi * 2 * n / SIZE))
-    output = combine(stream["y1"], stream["y2"])[warm_up - 1:warm_up - 1 + SIZE]
-    assert sndr_db(output, 2, 8) >= 83
+@pytest.mark.parametrize("order, bin_", [(2, 6), (3, 9)])
+def test_harmonics_read_in_their_own_figure(order, bin_):
+    rng = np.random.default_rng(8)
+    record = (coherent_tone(SIZE, 3, 0.25) + coherent_tone(SIZE, bin_, 0.25 * 10 ** (-70 / 20))
+              + 1e-7 * rng.standard_normal(SIZE))
+    values = sndr_figures(record, 3, 16)
+    other = 5 - order
+    assert values[f"hd{order}_dbc"] == pytest.approx(-70, abs=0.1)
+    assert values[f"hd{other}_dbc"] < -110
+    assert values["sndr_db"] == pytest.approx(70, abs=0.1)
 
 
-def test_sndr_ideal_mash_short_record():
-    size, warm_up = 1024, 128
-    n = np.arange(size + warm_up)
-    stream = mash_model(0.25 * np.sin(2 * np.pi * n / size))
-    output = combine(stream["y1"], stream["y2"])[warm_up - 1:warm_up - 1 + size]
-    assert sndr_db(output, 1, 4) >= 83
+def test_second_harmonic_in_bin_2_counts_as_distortion():
+    # the 1024-cycle record of mash_sine, where a second harmonic of the tone
+    # in bin 1 falls inside the tone's window lobe
+    rng = np.random.default_rng(9)
+    size = 1024
+    record = (coherent_tone(size, 1, 0.25) + coherent_tone(size, 2, 0.25 * 10 ** (-75 / 20), 1.0)
+              + 1e-7 * rng.standard_normal(size))
+    values = sndr_figures(record, 1, 4)
+    assert values["hd2_dbc"] == pytest.approx(-75, abs=0.3)
+    assert values["sndr_db"] == pytest.approx(75, abs=0.3)
 
 
-def test_sndr_tone_in_first_bin():
-    rng = np.random.default_rng(7)
-    size, amplitude, sigma, band = 1024, 0.5, 1e-3, 256
-    expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * (band - 2) / (size / 2)))
-    record = coherent_tone(size, 1, amplitude) + sigma * rng.standard_normal(size)
-    assert sndr_db(record, 1, band) == pytest.approx(expected, abs=0.5)
-    assert sndr_db(2 * record, 1, band) == pytest.approx(expected, abs=0.5)
-    assert sndr_db(record + coherent_tone(size, 3, 0.01), 1, band) < expected - 6
+@pytest.mark.parametrize("offset", [0.0, 1e-3, -1e-3, 5e-3, -5e-3])
+def test_ideal_modulator_with_a_second_harmonic_reads_at_most_77_db(offset):
+    output, _ = ideal_record(1024, 1, 0.25, offset, hd2_dbc=-75)
+    assert sndr_db(output, 1, 4) <= 77
+
+
+@pytest.mark.parametrize("offset", [0.0, 1e-3, -1e-3, 5e-3, -5e-3])
+def test_ideal_modulator_short_record_reads_its_known_noise(offset):
+    # one record of the 1024-cycle bench; an unweighted fit read 65 dB at 5 mV
+    output, u = ideal_record(1024, 1, 0.25, offset)
+    expected = known_residual_sndr(output, u, 0.25, 4)
+    assert sndr_db(output, 1, 4) == pytest.approx(expected, abs=2.0)
+
+
+def test_ideal_modulator_reads_its_figure():
+    # the model bench's record: 2^16 codes of the -6 dBFS tone in bin 64
+    size, amplitude = 2 ** 16, 0.5 * 10 ** (-6 / 20)
+    output, u = ideal_record(size, 64, amplitude)
+    expected = known_residual_sndr(output, u, amplitude, size // 256)
+    assert sndr_db(output, 64, size // 256) == pytest.approx(expected, abs=0.3)
+    assert sndr_db(output, 64, size // 256) == pytest.approx(89.24, abs=0.3)
 
 
 def test_sndr_rejects_bad_input():
@@ -311,6 +354,13 @@ def test_sndr_rejects_bad_input():
         sndr_db(tone, 0, 8)
     with pytest.raises(ValueError, match="N/2"):
         sndr_db(tone, 2, SIZE // 2)
+    with pytest.raises(ValueError, match="at least 64"):
+        sndr_db(tone[:32], 1, 4)
+    with pytest.raises(ValueError, match="holds no tone"):
+        sndr_db(np.zeros(SIZE), 2, 8)
+    # the tone is not where the record is said to hold it
+    with pytest.raises(ValueError, match="exceeds the tone"):
+        sndr_db(coherent_tone(SIZE, 5, 1.0) + coherent_tone(SIZE, 2, 1e-3), 2, 8)
     tone[100] = np.nan
     with pytest.raises(ValueError, match="NaN"):
         sndr_db(tone, 2, 8)
