@@ -1,6 +1,6 @@
 * settle bench: first integrator settling at the largest output change
 * ----------------------------------------------------------------------------
-* settle.sp  first integrator settling, normal and tenfold phase
+* settle.sp  first integrator settling and gain, normal and long phase
 * ----------------------------------------------------------------------------
 .include $ROOT/netlist/nyala_int1_core.sp
 .include $ROOT/netlist/nyala_int2.sp
@@ -12,20 +12,38 @@
 .include $ROOT/build/nyala_latch.spice
 .include $ROOT/build/nyala_dacsel.spice
 .include $ROOT/benches/common_sources.inc
-.options reltol=1e-4 chgtol=1e-18 num_threads=1
+.options reltol=1e-4 chgtol=1e-15 num_threads=1
 
 * ----------------------------------------------------------------------------
-* Input step
+* Input
 * ----------------------------------------------------------------------------
-* Zero net input for ten cycles, while the CMFB settles from its initial
-* condition, then -0.5 V against y1 = 1 from the middle of phase 1 of cycle
-* ten. The predictor sampled the old input, so phase 2 of cycle ten must
-* move the output by the whole g1 x 1 V, the largest change there is.
-vid vid 0 pwl(0 0.5 {10*tper+100n} 0.5 {10*tper+105n} -0.5)
+* Zero net input against y1 = 1, then the gain segments: -0.125 V for three
+* cycles and +0.125 V for three, each change made in the middle of phase 2
+* so that the predictor samples it. The middle cycle of each segment gives
+* the integrator's gain, because the first still carries the change's
+* transient and the last the feedthrough of the next change. Then -0.5 V
+* from the middle of phase 1 of cycle eight. The predictor sampled the old
+* input, so phase 2 of cycle eight must move the output by the whole
+* g1 x 1 V, the largest change there is.
+vid vid 0 pwl(0 0.5 {1.75*tper} 0.5 {1.75*tper+5n} 0.375
++ {4.75*tper} 0.375 {4.75*tper+5n} 0.625
++ {7.75*tper} 0.625 {7.75*tper+5n} 0.5
++ {8*tper+100n} 0.5 {8*tper+105n} -0.5)
 einp inp0 vcm0 vid 0 0.5
 einn inn0 vcm0 vid 0 -0.5
 rinp inp0 inp 1k
 rinn inn0 inn 1k
+
+* ----------------------------------------------------------------------------
+* Reference phase
+* ----------------------------------------------------------------------------
+* The clock is held low from phase 2 of cycle eight to the end of cycle 13,
+* so that phase lasts eleven times as long. The hold starts and ends while
+* the clock source is low, so the run equals a normal one up to the end of
+* the step cycle's normal phase, which is read from the same run.
+vhold hold 0 pwl(0 0 {8.5*tper+50n} 0 {8.5*tper+60n} 10 {13.75*tper} 10
++ {13.75*tper+10n} 0)
+bhold clk 0 i = v(clk)*v(hold)
 
 rhi yhi vdd 1k
 rlo ylo 0 1k
@@ -50,25 +68,19 @@ xwp2   p2   0 cparasitic c=80f
 xwp1d  p1d  0 cparasitic c=60f
 xwp2d  p2d  0 cparasitic c=60f
 
-.ic v(xint1.xota.cmfb)=0.24 v(outp)=0.55 v(outn)=0.55 v(xint1.bp)=0.3 v(xint1.bn)=0.3
-+ v(xint1.ap)=0.3 v(xint1.an)=0.3
+* The CMFB gate floats at the operating point, so 1 Tohm ties it to vbn,
+* near its settled level at every corner. It carries under 1 fA in the run.
+rcmfb xint1.xota.cmfb vbn 1e12
+.ic v(outp)=0.55 v(outn)=0.55 v(xint1.bp)=0.3 v(xint1.bn)=0.3 v(xint1.ap)=0.3 v(xint1.an)=0.3
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* normal clock, eleven cycles
-tran 0.5n 11.23046875u 0 2n
+tran 0.5n 13.6919u 0 10n
 let vod = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 let phase_end = v(p2)
-wrdata settle_normal.txt vod vocm phase_end
-* tenfold period, the same eleven cycles
-alterparam tper=9.765625u
-reset
-tran 5n 112.3046875u 0 20n
-let vod = v(outp) - v(outn)
-let phase_end = v(p2)
-wrdata settle_long.txt vod phase_end
+wrdata settle.txt vod vocm phase_end
 .endc
 .end
