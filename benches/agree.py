@@ -287,7 +287,7 @@ def main(argv=None):
             except ImportError as error:
                 raise mash_chunks.ChunkError(f"no block runs for the model: {error}") from None
             try:
-                stage1 = blocks.block_parameters(env, with_noise=False)["stage1"]
+                stage1 = blocks.block_parameters(env, with_noise=False, with_int2=False)["stage1"]
             except blocks.BlockError as error:
                 raise mash_chunks.ChunkError(f"block runs: {error}") from None
             if not isinstance(stage1, Integrator):

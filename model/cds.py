@@ -19,7 +19,9 @@
 # (v_o, v_a, v_b). Its eigenvalue next to 1 is the pole 1 - epsilon, and the
 # input's share of that mode is the integrator's gain.
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -108,3 +110,166 @@ def pole_and_gain(network, gain):
     if abs(pole.imag) > 1e-12 or not 0 < pole.real <= 1 + 1e-12:
         raise ValueError(f"integrator pole {pole} is not real and inside the unit circle")
     return float(1 - pole.real), float(passed[index].real / network.g - 1)
+
+
+# ----------------------------------------------------------------------------
+# Capacitors from a netlist
+# ----------------------------------------------------------------------------
+
+# each capacitor by the nets of its plates, positive side then negative side
+INT1_PLATES = {
+    "cs":  (("csp1", "csp2"), ("csn1", "csn2")),
+    "cf":  (("bp", "outp"), ("bn", "outn")),
+    "cc":  (("ap", "ccp"), ("an", "ccn")),
+    "cs2": (("cs2p1", "cs2p2"), ("cs2n1", "cs2n2")),
+    "cf2": (("cf2p", "outp"), ("cf2n", "outn")),
+}
+INT2_PLATES = {
+    "cv":  (("cvp1", "cvp2"), ("cvn1", "cvn2")),
+    "cv2": (("cv2p1", "cv2p2"), ("cv2n1", "cv2n2")),
+    "cy1": (("cy1p1", "cy1p2"), ("cy1n1", "cy1n2")),
+    "cy2": (("cy2p1", "cy2p2"), ("cy2n1", "cy2n2")),
+    "cf":  (("bp", "outp"), ("bn", "outn")),
+    "cc":  (("ap", "ccp"), ("an", "ccn")),
+    "cf2": (("cf2p", "outp"), ("cf2n", "outn")),
+}
+INT1_CELLS = ("nyala_int1_core",)
+INT2_CELLS = ("nyala_int2", "nyala_int2_input")
+
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+          "meg": 1e6, "g": 1e9, "t": 1e12}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*$")
+
+
+def spice_number(text):
+    match = _NUMBER.match(text.strip().lower())
+    if not match:
+        raise ValueError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def cmim_constants(header_text):
+    """(area F/um^2, perimeter F/um) of cap_cmim at the corner of a sign-off header.
+
+    The area term comes from the corner section of cornerCAP.lib that the
+    header names, the perimeter term from capacitors_mod.lib beside it.
+    """
+    found = re.search(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header_text,
+                      re.IGNORECASE | re.MULTILINE)
+    if not found:
+        raise ValueError("the header names no section of cornerCAP.lib")
+    corner_lib, section = Path(found.group(1)), found.group(2)
+    if not corner_lib.is_file():
+        raise ValueError(f"{corner_lib} does not exist")
+    text = corner_lib.read_text(errors="replace")
+    body = re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl",
+                     text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise ValueError(f"{corner_lib} has no section {section}")
+    area = re.search(r"cap_carea\s*=\s*([\d.eE+*-]+)", body.group(1))
+    if not area:
+        raise ValueError(f"{corner_lib} section {section} sets no cap_carea")
+    factors = area.group(1).split("*")
+    area_f = float(np.prod([spice_number(factor) for factor in factors]))
+
+    model_lib = corner_lib.parent / "capacitors_mod.lib"
+    if not model_lib.is_file():
+        raise ValueError(f"{model_lib} does not exist")
+    perimeter = re.search(r"\.model\s+cmim_core\s+C\s*\(.*?CJSW\s*=\s*(\S+?)[\s)]",
+                          model_lib.read_text(errors="replace"), re.IGNORECASE)
+    if not perimeter:
+        raise ValueError(f"{model_lib} gives cmim_core no CJSW")
+    return area_f, spice_number(perimeter.group(1))
+
+
+def netlist_capacitors(text, cells, plates, area, perimeter, source="netlist"):
+    """Each named capacitor (F, mean of both sides) of the cells in a netlist text.
+
+    Every cap_cmim between the same two nets is summed, so a capacitor drawn
+    as several units reads as one.
+    """
+    found = {}
+    seen = set()
+    cell = None
+    for line in _logical_lines(text):
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        head = words[0].lower()
+        if head == ".subckt":
+            cell = words[1].lower() if len(words) > 1 else None
+            continue
+        if head == ".ends":
+            cell = None
+            continue
+        if cell not in cells or not head.startswith("x"):
+            continue
+        positional = [word for word in words if "=" not in word]
+        if positional[-1].lower() != "cap_cmim":
+            continue
+        if len(positional) != 4:
+            raise ValueError(f"{source}: cap_cmim {words[0]} in {cell} has "
+                             f"{len(positional) - 2} nets")
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        try:
+            width = spice_number(values["w"]) * 1e6
+            length = spice_number(values["l"]) * 1e6
+            count = spice_number(values.get("m", "1"))
+        except KeyError as error:
+            raise ValueError(f"{source}: cap_cmim {words[0]} in {cell} has no "
+                             f"{error.args[0]}") from None
+        nets = frozenset(net.lower() for net in positional[1:3])
+        found[nets] = found.get(nets, 0.0) + count * (
+            area * width * length + perimeter * 2 * (width + length))
+        seen.add(cell)
+    missing_cells = [name for name in cells if name not in seen]
+    if missing_cells:
+        raise ValueError(f"{source}: no cap_cmim in {', '.join(missing_cells)}")
+
+    capacitors = {}
+    for name, sides in plates.items():
+        values = []
+        for side in sides:
+            key = frozenset(side)
+            if key not in found:
+                raise ValueError(f"{source}: no cap_cmim between {side[0]} and {side[1]} "
+                                 f"in {' or '.join(cells)} ({name})")
+            values.append(found[key])
+        capacitors[name] = float(np.mean(values))
+    return capacitors
+
+
+def int1_network(capacitors, c_a=0.0, c_b=0.0):
+    c = capacitors
+    return CdsNetwork(g=c["cs"] / c["cf"], cs=c["cs"], cf=c["cf"], cc=c["cc"],
+                      cs2=c["cs2"], cf2=c["cf2"], c_a=c_a, c_b=c_b)
+
+
+def int2_network(capacitors, c_a=0.0, c_b=0.0):
+    """int2 with g of its own DAC (Cy2 / Cf), as the model's stage 2 takes it."""
+    c = capacitors
+    return CdsNetwork(g=c["cy2"] / c["cf"], cs=c["cv"] + c["cy1"] + c["cy2"], cf=c["cf"],
+                      cc=c["cc"], cs2=c["cv2"], cf2=c["cf2"], c_a=c_a, c_b=c_b,
+                      predicted=INT2.predicted)
+
+
+def e1_gain_error(int2_capacitors, v1_error=0.0, y2_error=0.0, g1=1 / 3):
+    """Gain error of E1 against stage 2's own DAC, as model.mash.simulate takes it.
+
+    Stage 2 weighs V1 by Cv (1 + v1_error) against its y2 DAC's
+    Cy2 (1 + y2_error), and the combiner assumes the ratio 1 / g1. y1's
+    plates equal y2's, so only the V1 weight is taken.
+    """
+    c = int2_capacitors
+    return float(c["cv"] * (1 + v1_error) / (c["cy2"] * (1 + y2_error)) * g1 - 1)

@@ -212,17 +212,17 @@ def tone_bin(size, frequency=1e3):
 
 
 def sndr(amplitude, stage1=IDEAL_STAGE1, stage2=IDEAL_STAGE2, in_band_noise=0.0,
-         size=2 ** 16, frequency=1e3, seed=1):
+         size=2 ** 16, frequency=1e3, seed=1, e1_gain_error=0.0, offset=0.0):
     """SNDR (dB) of the combined output for a sine of the given peak.
 
     One extra input sample is simulated because the combiner's first code
     needs a previous y2. Code k carries u[k], so the size codes hold a whole
-    number of tone periods.
+    number of tone periods. offset is a DC input added to the sine.
     """
     cycles = tone_bin(size, frequency)
-    u = amplitude * np.sin(2 * np.pi * cycles * np.arange(size + 1) / size)
+    u = offset + amplitude * np.sin(2 * np.pi * cycles * np.arange(size + 1) / size)
     noise = input_noise(in_band_noise, size + 1, seed)
-    record = simulate(u, stage1, stage2, noise=noise)
+    record = simulate(u, stage1, stage2, noise=noise, e1_gain_error=e1_gain_error)
     return sndr_db(VREF * record["y"], cycles, size // (2 * OSR))
 
 
