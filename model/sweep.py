@@ -20,7 +20,8 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model.mash import dbfs, integrator_from_dict, sndr  # noqa: E402
+from model.mash import VREF, dbfs, input_noise, integrator_from_dict, simulate, sndr  # noqa: E402
+from model.measure import sndr_figures  # noqa: E402
 
 AMPLITUDES_DBFS = tuple(sorted(set(range(-80, 1, 5)) | {-6, -2}))
 SIZE            = 2 ** 16
@@ -131,6 +132,34 @@ def peak(amplitudes, values):
         raise SweepError("amplitudes and SNDR values differ in length")
     index = int(np.argmax(values))
     return float(values[index]), float(amplitudes[index])
+
+
+# ----------------------------------------------------------------------------
+# Spread over input offsets
+# ----------------------------------------------------------------------------
+
+OFFSETS_V       = (0.0, 1e-3, -1e-3, 5e-3, -5e-3)
+BENCH_RECORD    = 1024
+# mash_sine's differential peak
+BENCH_AMPLITUDE = 0.25
+
+
+def offset_spread(in_band_noise=0.0, offsets=OFFSETS_V, seed=SEED):
+    """SNDR of the ideal modulator at -6 dBFS over input offsets.
+
+    Each row holds the offset, the figures of mash_sine's 1024-cycle record
+    (tone in bin 1, bins 1 to 4) and the model bench's 2^16-sample SNDR.
+    """
+    rows = []
+    n = np.arange(BENCH_RECORD + 1)
+    for offset in offsets:
+        u = offset + BENCH_AMPLITUDE * np.sin(2 * np.pi * n / BENCH_RECORD)
+        record = simulate(u, noise=input_noise(in_band_noise, u.size, seed))
+        short = sndr_figures(VREF * record["y"], 1, BENCH_RECORD // 256)
+        rows.append({"offset_v": offset, **short,
+                     "model_sndr_db": sndr(dbfs(ROW_DBFS), in_band_noise=in_band_noise,
+                                           seed=seed, offset=offset)})
+    return rows
 
 
 # ----------------------------------------------------------------------------
