@@ -44,8 +44,10 @@ SHORTEST_CHUNK = 2.0
 # half a period before the earliest stop, because a run restarted a cycle
 # earlier passes a point where the unbroken run stopped, whatever its step.
 # A piece that stops within its first period tries the remaining steps.
-# Gear with 40 ns gave the same V1 samples as 10 ns within 0.2 uV.
-MAX_STEPS = ("40n", "20n", "13n", "7n")
+# The step is held by the truncation error, not by the maximum: over 48
+# cycles of mash_dc's circuit at tt, 100 ns gave 217 accepted steps per
+# cycle against 228 with 40 ns and the same V1 samples within 7 uV.
+MAX_STEPS = ("100n", "40n", "20n", "7n")
 # last resort for a piece that stops with every step: tighter tolerances
 # move the Newton iterations off the point where they ran away
 LAST_STEP = "10n"
@@ -53,11 +55,16 @@ LAST_OPTIONS = "reltol=1e-4 trtol=10 chgtol=1e-15 rshunt=1e12 num_threads=1"
 STEPS_BEFORE_SPLIT = 2
 MAX_SPLITS = 24
 PRINT_STEP = "10n"
+# control lines after the write, for the cost runs' statistics
+CONTROL_EXTRA = ()
 
-# trtol 50 kept V1 within 3 uV of reltol 1e-4 and trtol 7 over 12 cycles.
 # chgtol 3e-15 makes the comparators regenerate in fine enough steps: with
 # the default 1e-14 the latch bench decided 10 mV inputs the wrong way.
-OPTIONS = "reltol=2e-4 trtol=50 chgtol=3e-15 rshunt=1e12 num_threads=1"
+# trtol is held at 70 for the same reason. At 100 and 200, and with trap,
+# the latches decided 3 to 30 mV inputs the wrong way in 48 cycles. KLU
+# costs about 4 % less than the default solver in these transients, and
+# no chunk deck runs .noise, which KLU breaks.
+OPTIONS = "reltol=2e-4 trtol=70 chgtol=3e-15 rshunt=1e12 num_threads=1 klu"
 
 NETLISTS = (
     ROOT / "build" / "nyala_int1_core.sp",
@@ -380,6 +387,154 @@ def ic_lines(voltages, fixed, per_line=4):
 
 
 # ----------------------------------------------------------------------------
+# State nodes of the simulated netlist
+# ----------------------------------------------------------------------------
+
+# terminals of each element letter; e and g with a value= or poly form have two
+TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "e": 4, "g": 4,
+             "f": 2, "h": 2, "m": 4, "q": 3, "j": 3, "s": 4, "w": 2, "k": 0}
+
+
+def _joined(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    joined = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if joined:
+                joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def subcircuits(*texts):
+    """Subcircuit name -> (ports, body lines) of every .subckt in texts."""
+    library, stack = {}, []
+    for text in texts:
+        for line in _joined(text):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                tokens = line.split()
+                if len(tokens) < 2:
+                    raise ChunkError(f"'{line}' names no subcircuit")
+                ports = [token.lower() for token in tokens[2:] if "=" not in token
+                         and token.lower() not in ("params:", "param:")]
+                stack.append((tokens[1].lower(), ports, []))
+            elif word == ".ends":
+                if not stack:
+                    raise ChunkError(".ends without .subckt")
+                name, ports, body = stack.pop()
+                library[name] = (ports, body)
+            elif stack:
+                stack[-1][2].append(line)
+    if stack:
+        raise ChunkError(f"subcircuit {stack[-1][0]} has no .ends")
+    return library
+
+
+def netlist_nodes(top_lines, library):
+    """Every node of the flattened circuit, named as ngspice names it.
+
+    Instances of subcircuits missing from library (the kit's devices) are
+    leaves, so their inner nodes are not listed. A missing cell of the
+    project's own (nyala_...) is an error.
+    """
+    nodes = set()
+
+    def expand(lines, prefix, mapping, depth):
+        if depth > 20:
+            raise ChunkError(f"subcircuits nested deeper than 20 below {prefix}")
+
+        def node(name):
+            name = name.lower()
+            if name in _GROUND:
+                return "0"
+            return mapping.get(name, prefix + name)
+
+        for line in lines:
+            tokens = line.replace("(", " ( ").replace(")", " ) ").split()
+            letter = tokens[0][0].lower()
+            if letter == ".":
+                continue
+            if letter == "x":
+                end = next((index for index, token in enumerate(tokens)
+                            if "=" in token or token in ("(", ")")), len(tokens))
+                if end < 3:
+                    raise ChunkError(f"'{line}' names no subcircuit")
+                name, connections = tokens[end - 1].lower(), tokens[1:end - 1]
+                if name not in library:
+                    if name.startswith("nyala_"):
+                        raise ChunkError(f"subcircuit {name} of '{tokens[0]}' is in none "
+                                         f"of the netlists")
+                    nodes.update(node(connection) for connection in connections)
+                    continue
+                ports, body = library[name]
+                if len(ports) != len(connections):
+                    raise ChunkError(f"'{tokens[0]}' connects {len(connections)} nodes "
+                                     f"to {name}'s {len(ports)} ports")
+                inner = dict(zip(ports, (node(connection) for connection in connections)))
+                expand(body, f"{prefix}{tokens[0].lower()}.", inner, depth + 1)
+                continue
+            if letter not in TERMINALS:
+                raise ChunkError(f"'{line}': element {tokens[0]} is not known to the "
+                                 f"state-node check")
+            count = TERMINALS[letter]
+            if letter in "eg" and len(tokens) > 3 and (
+                    "=" in tokens[3] or tokens[3].lower() in ("value", "poly", "table")):
+                count = 2
+            if len(tokens) < count + 1:
+                raise ChunkError(f"'{line}' has fewer than {count} nodes")
+            nodes.update(node(name) for name in tokens[1:count + 1])
+
+    expand(top_lines, "", {}, 0)
+    return nodes - {"0"}
+
+
+def top_lines(*texts):
+    """Top-level element lines of texts, subcircuit bodies left out."""
+    lines, depth = [], 0
+    for text in texts:
+        for line in _joined(text):
+            word = line.split()[0].lower()
+            if word == ".subckt":
+                depth += 1
+            elif word == ".ends":
+                depth = max(depth - 1, 0)
+            elif depth == 0 and not word.startswith("."):
+                lines.append(line)
+    return lines
+
+
+def state_nodes(netlist, top, input_lines):
+    """Nodes of the deck that a chunk restart must carry over.
+
+    netlist is the cell netlist that the deck includes (sign-off's, with the
+    drawn core extracted), top the Top around it. Nodes that a source fixes
+    are left out, so every node listed holds charge of its own.
+    """
+    texts = [Path(netlist).read_text(errors="replace")]
+    texts += [Path(path).read_text(errors="replace") for path in assemblies(netlist, top.netlists)]
+    sources = top.sources.read_text(errors="replace")
+    inputs = "\n".join(input_lines(0.0))
+    library = subcircuits(*texts, sources)
+    nodes = netlist_nodes(top_lines(*texts, sources, inputs), library)
+    if not nodes:
+        raise ChunkError(f"no nodes found in {netlist} and {top.sources}")
+    return nodes - source_fixed_nodes(sources, inputs)
+
+
+def unsaved_nodes(expected, ic):
+    """Nodes of expected that the .ic lines of a chunk end do not set."""
+    saved = set()
+    for line in ic:
+        saved.update(name.lower() for name in re.findall(r"v\(([^)]+)\)=", line, re.I))
+    return sorted(set(expected) - saved)
+
+
+# ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
@@ -441,6 +596,7 @@ def chunk_deck(title, chunk, tper, input_lines, header, netlist, max_step,
         "set filetype=binary",
         f"tran {PRINT_STEP} {number(stop)} 0 {max_step}",
         f"write {raw_name}",
+        *CONTROL_EXTRA,
         ".endc",
         ".end",
         "",
@@ -526,11 +682,13 @@ def split_point(start, stop, stopped_periods):
 
 
 def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-              gear, steps=MAX_STEPS, log=sys.stderr, options=OPTIONS, top=None):
+              gear, steps=MAX_STEPS, log=sys.stderr, options=OPTIONS, top=None,
+              expected=None):
     """Run one chunk with each of steps in turn until one completes.
 
     Returns (record, .ic lines of its end, attempts that stopped). Raises
-    ChunkStopped when every step stops. The log of a stopped attempt is
+    ChunkStopped when every step stops, and ChunkError when a node of
+    expected has no saved value at the chunk's end. The log of a stopped attempt is
     kept as chunkNNN_fromSTART_failed_STEP.log.
     """
     top = top or bench_top()
@@ -562,8 +720,16 @@ def run_chunk(title, chunk, count, tper, input_lines, env, directory, ic, fixed_
                   file=log, flush=True)
             voltages = raw.voltages()
             fixed = source_fixed_nodes(deck, fixed_text)
-            return (chunk_record(raw, chunk, tper, top.measured), ic_lines(voltages, fixed),
-                    attempt)
+            ic_next = ic_lines(voltages, fixed)
+            if expected is not None:
+                unsaved = unsaved_nodes(expected, ic_next)
+                if unsaved:
+                    shown = ", ".join(unsaved[:8]) + (" ..." if len(unsaved) > 8 else "")
+                    raise ChunkError(
+                        f"{title}: {len(unsaved)} state nodes of {env['netlist']} have no "
+                        f"saved value at the end of {chunk.label(count)}, so the next chunk "
+                        f"would start them from the operating point: {shown}")
+            return chunk_record(raw, chunk, tper, top.measured), ic_next, attempt
         stopped = stop_time(reason)
         if stopped is not None:
             earliest = stopped if earliest is None else min(earliest, stopped)
@@ -613,6 +779,7 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
         print(f"note: {env['header']} sets no method=gear; the chunk decks set it",
               file=log)
     fixed_text = top.sources.read_text()
+    expected = state_nodes(env["netlist"], top, input_lines)
     pieces = [(chunk.start, chunk.stop) for chunk in plan_chunks(total_periods, chunk_cycles)]
 
     parts, ic, reruns, splits = [], (), 0, 0
@@ -623,7 +790,7 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
         try:
             record, ic_next, attempts = run_chunk(
                 title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log, options, top)
+                gear, MAX_STEPS[:STEPS_BEFORE_SPLIT], log, options, top, expected)
         except ChunkStopped as stopped:
             reruns += STEPS_BEFORE_SPLIT
             at = None if stopped.stopped_at is None else stopped.stopped_at / tper
@@ -636,12 +803,12 @@ def simulate(title, total_periods, input_lines, env=None, chunk_cycles=CHUNK_CYC
             try:
                 record, ic_next, attempts = run_chunk(
                     title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log, options, top)
+                    gear, MAX_STEPS[STEPS_BEFORE_SPLIT:], log, options, top, expected)
             except ChunkStopped:
                 reruns += len(MAX_STEPS) - STEPS_BEFORE_SPLIT
                 record, ic_next, attempts = run_chunk(
                     title, chunk, count, tper, input_lines, env, directory, ic, fixed_text,
-                    gear, (LAST_STEP,), log, LAST_OPTIONS, top)
+                    gear, (LAST_STEP,), log, LAST_OPTIONS, top, expected)
         reruns += attempts
         ic = ic_next
         parts.append(record)
@@ -769,14 +936,110 @@ def chunk_check(cycles, directory):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# Cost of one setting (mash_chunks.py cost)
+# ----------------------------------------------------------------------------
+
+STATISTICS = {
+    "points":     r"transient timepoints\s*=\s*(\d+)",
+    "iterations": r"transient iterations\s*=\s*(\d+)",
+    "accepted":   r"accepted timepoints\s*=\s*(\d+)",
+    "rejected":   r"rejected timepoints\s*=\s*(\d+)",
+}
+
+
+def log_statistics(directory):
+    """Time points, Newton iterations and rejected steps summed over chunk logs."""
+    totals = dict.fromkeys(STATISTICS, 0)
+    logs = sorted(Path(directory).glob("chunk[0-9][0-9][0-9].log"))
+    if not logs:
+        raise ChunkError(f"{directory}: no chunk logs")
+    for path in logs:
+        text = path.read_text(errors="replace").lower()
+        for name, pattern in STATISTICS.items():
+            found = re.findall(pattern, text)
+            if not found:
+                raise ChunkError(f"{path}: no '{name}' in the ngspice statistics")
+            totals[name] += int(found[-1])
+    return totals
+
+
+def edge_sources(directory, edge):
+    """A copy of SOURCES whose clock edges take edge seconds."""
+    text = SOURCES.read_text()
+    old = "pulse(0 {vdd} {tclk} 1n 1n {tper/2-1n} {tper})"
+    if old not in text:
+        raise ChunkError(f"{SOURCES}: clock source not as expected")
+    value = number(edge)
+    path = Path(directory) / "sources.inc"
+    path.write_text(text.replace(old, f"pulse(0 {{vdd}} {{tclk}} {value} {value} "
+                                      f"{{tper/2-{value}}} {{tper}})"))
+    return path
+
+
+def cost(args):
+    """CPU seconds per cycle of mash_dc's circuit at tt under one setting."""
+    global CONTROL_EXTRA, MAX_STEPS
+    import resource
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import mash_dc
+    from mash_samples import cycle_samples
+
+    directory = args.dir.resolve()
+    base = standalone_environment(directory)
+    env = dict(base, dir=directory / "unsplit")
+    CONTROL_EXTRA = ("rusage all",)
+    if args.steps:
+        MAX_STEPS = tuple(args.steps.split(","))
+    sources = edge_sources(directory, spice_number(args.edge)) if args.edge else None
+    total = args.cycles + mash_dc.TAIL
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(directory / "cost.log", "w") as log:
+        data, reruns = simulate("cost", total, mash_dc.input_lines, env, log=log,
+                                sources=sources, options=args.options)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    samples = cycle_samples(data, 1.2)
+    np.savez(directory / "samples.npz", **samples)
+    totals = log_statistics(env["dir"])
+    print(f"options = {args.options}")
+    print(f"steps = {','.join(MAX_STEPS)}  edge = {args.edge or '1n'}  periods = {total}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_cycle = {cpu / total:.3f}")
+    print(f"reruns = {reruns}")
+    print(f"accepted_points_per_cycle = {totals['accepted'] / total:.1f}")
+    print(f"rejected_pct = {100 * totals['rejected'] / max(totals['points'], 1):.1f}")
+    print(f"iterations_per_accepted_point = {totals['iterations'] / max(totals['accepted'], 1):.2f}")
+    if args.against:
+        other = np.load(Path(args.against).resolve() / "samples.npz")
+        count = min(len(other["v1"]), len(samples["v1"]))
+        bits = int(np.sum(other["y1"][:count] != samples["y1"][:count])
+                   + np.sum(other["y2"][:count] != samples["y2"][:count]))
+        print(f"against = {args.against}, {count} cycles")
+        for key in ("v1", "v2"):
+            difference = np.abs(other[key][:count] - samples[key][:count])
+            print(f"{key}_max_difference_uv = {1e6 * difference.max():.2f}")
+        print(f"differing_bits = {bits}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="modulator transients in chunks")
     sub = parser.add_subparsers(dest="command", required=True)
     check = sub.add_parser("check", help="unsplit against two chunks, mash_dc at tt")
     check.add_argument("--cycles", type=int, default=2 * CHUNK_CYCLES)
     check.add_argument("--dir", type=Path, default=ROOT / "build" / "chunk_check")
+    timing = sub.add_parser("cost", help="CPU per cycle of mash_dc's circuit at tt")
+    timing.add_argument("--cycles", type=int, default=48)
+    timing.add_argument("--options", default=OPTIONS)
+    timing.add_argument("--steps", help="maximum steps, comma-separated")
+    timing.add_argument("--edge", help="clock edge time, e.g. 2n")
+    timing.add_argument("--against", help="folder of an earlier cost run to compare with")
+    timing.add_argument("--dir", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
+        if args.command == "cost":
+            return cost(args)
         return chunk_check(args.cycles, args.dir)
     except ChunkError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import resource
 import sys
 import time
@@ -32,7 +33,11 @@ WARMUP    = 16
 RECORD    = 256
 TAIL      = mash_sine.TAIL
 VDD       = 1.2
-LIMIT_PCT = 0.1
+# a tenth of the margins: model_agreement's 1 % of full scale, and the
+# distance of the reference's e1_leak from transistor_cancellation's 0.1
+LIMIT_PCT       = 0.1
+E1_LEAK_LIMIT   = 0.1
+MARGIN_SHARE    = 0.1
 # a comparison shorter than one chunk would not cross a chunk restart
 SHORTEST_COMPARISON = mash_chunks.CHUNK_CYCLES
 # a cycle lost in one run would shift every later cycle against the other
@@ -40,19 +45,17 @@ ALIGNMENT = 10e-9
 
 # Reference: reltol and chgtol tenfold below the benches', ngspice's default trtol of 7 and
 # the 10 ns maximum step of the earlier 12-cycle comparison, so that no tolerance is looser.
-RUNS = {
-    "bench": {
-        "options":      mash_chunks.OPTIONS,
-        "steps":        mash_chunks.MAX_STEPS,
-        "last_step":    mash_chunks.LAST_STEP,
-        "last_options": mash_chunks.LAST_OPTIONS,
-    },
-    "reference": {
-        "options":      "reltol=2e-5 trtol=7 chgtol=3e-16 rshunt=1e12 num_threads=1",
-        "steps":        ("10n", "7n", "5n", "3n"),
-        "last_step":    "3n",
-        "last_options": "reltol=1e-5 trtol=7 chgtol=1e-16 rshunt=1e12 num_threads=1",
-    },
+REFERENCE = {
+    "options":      "reltol=2e-5 trtol=7 chgtol=3e-16 rshunt=1e12 num_threads=1",
+    "steps":        ("10n", "7n", "5n", "3n"),
+    "last_step":    "3n",
+    "last_options": "reltol=1e-5 trtol=7 chgtol=1e-16 rshunt=1e12 num_threads=1",
+}
+BENCH = {
+    "options":      mash_chunks.OPTIONS,
+    "steps":        mash_chunks.MAX_STEPS,
+    "last_step":    mash_chunks.LAST_STEP,
+    "last_options": mash_chunks.LAST_OPTIONS,
 }
 
 
@@ -202,9 +205,8 @@ def inband_error_dbfs(y1, y2, u):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run(name, env):
+def run(name, env, settings):
     """One run in a process of its own, so that its children's CPU is its own."""
-    settings = RUNS[name]
     # simulate() takes its maximum steps and its last resort from the module
     mash_chunks.MAX_STEPS = settings["steps"]
     mash_chunks.LAST_STEP = settings["last_step"]
@@ -223,33 +225,59 @@ def run(name, env):
     return {"data": data, "reruns": reruns, "seconds": time.monotonic() - began, "cpu": cpu}
 
 
-def figures(results):
-    """The comparison of both runs' records; raises ValueError."""
+def figures(results, bench="bench"):
+    """The comparison of one bench run's record with the reference's; raises ValueError."""
     tper = mash_chunks.source_period()
     samples = {}
-    for name, result in results.items():
-        cycles = cycle_samples(result["data"], VDD)
-        cycles["u"] = tone(sample_instants(result["data"], cycles["t_end"]), tper)
+    for name in (bench, "reference"):
+        cycles = cycle_samples(results[name]["data"], VDD)
+        cycles["u"] = tone(sample_instants(results[name]["data"], cycles["t_end"]), tper)
         samples[name] = cycles
 
-    values = compare(samples["bench"], samples["reference"], WARMUP, RECORD)
+    values = compare(samples[bench], samples["reference"], WARMUP, RECORD)
     window = slice(WARMUP, WARMUP + RECORD)
     extended = slice(WARMUP - 1, WARMUP + RECORD)
-    for name, cycles in samples.items():
-        values[f"{name}_e1_leak"] = e1_leak(cycles["v1"][window], cycles["y1"][window],
-                                            cycles["y2"][window], u=cycles["u"][window],
-                                            v2=cycles["v2"][window])
-        values[f"{name}_inband_error_dbfs"] = inband_error_dbfs(
+    for name, key in ((bench, "bench"), ("reference", "reference")):
+        cycles = samples[name]
+        values[f"{key}_e1_leak"] = e1_leak(cycles["v1"][window], cycles["y1"][window],
+                                           cycles["y2"][window], u=cycles["u"][window],
+                                           v2=cycles["v2"][window])
+        values[f"{key}_inband_error_dbfs"] = inband_error_dbfs(
             cycles["y1"][extended], cycles["y2"][extended], cycles["u"][extended])
     return values
 
 
-def report(values, results):
-    """Print the figures and the verdict; returns the exit status."""
+def verdict(values):
+    """Reasons the bench run fails against the reference; empty when it passes."""
+    failures = []
+    compared = values["compared_cycles"]
+    if compared < SHORTEST_COMPARISON:
+        failures.append(f"undecided: only {compared} record cycles lie before the first "
+                        f"differing bit, fewer than {SHORTEST_COMPARISON}")
+    bits = {key: values[f"{key}_differences"] for key in ("y1", "y2", "code")}
+    if any(bits.values()):
+        failures.append("record cycles differ in " + ", ".join(
+            f"{count} {key}" for key, count in bits.items() if count))
+    if values["v1_max_pct"] is not None and values["v1_max_pct"] > LIMIT_PCT:
+        failures.append(f"V1 differs by up to {values['v1_max_pct']:.4f} % of full scale, "
+                        f"more than {LIMIT_PCT} %")
+    allowed = MARGIN_SHARE * (E1_LEAK_LIMIT - values["reference_e1_leak"])
+    shift = abs(values["bench_e1_leak"] - values["reference_e1_leak"])
+    if not allowed > 0:
+        failures.append(f"the reference's e1_leak {values['reference_e1_leak']:.4f} leaves "
+                        f"no margin to {E1_LEAK_LIMIT}")
+    elif shift > allowed:
+        failures.append(f"e1_leak moves by {shift:.4f}, more than a tenth of its margin "
+                        f"({allowed:.4f})")
+    return failures
+
+
+def report(values, results, bench="bench"):
+    """Print one bench run's figures and verdict; returns the exit status."""
     total = WARMUP + RECORD + TAIL
     first = values["first_differing_cycle"]
-    compared = values["compared_cycles"]
     difference = values["bench_inband_error_dbfs"] - values["reference_inband_error_dbfs"]
+    prefix = "" if bench == "bench" else f"{bench}_"
 
     def percent(key):
         return "none" if values[key] is None else f"{values[key]:.5f}"
@@ -257,7 +285,7 @@ def report(values, results):
     lines = {
         "record_cycles":               f"{RECORD}",
         "first_differing_cycle":       "none" if first is None else f"{first}",
-        "compared_cycles":             f"{compared}",
+        "compared_cycles":             f"{values['compared_cycles']}",
         "warmup_differences":          f"{values['warmup_differences']}",
         "v1_rms_difference_pct_fs":    percent("v1_rms_pct"),
         "v1_max_difference_pct_fs":    percent("v1_max_pct"),
@@ -272,10 +300,12 @@ def report(values, results):
         "reference_inband_error_dbfs": f"{values['reference_inband_error_dbfs']:.2f}",
         "inband_error_difference_db":  f"{round(difference, 2) + 0.0:.2f}",
     }
-    for name, result in results.items():
-        lines[f"{name}_minutes"] = f"{result['seconds'] / 60:.1f}"
-        lines[f"{name}_cpu_s_per_cycle"] = f"{result['cpu'] / total:.3f}"
-        lines[f"{name}_reruns"] = f"{result['reruns']}"
+    for name in (bench, "reference"):
+        key = "bench" if name == bench else name
+        lines[f"{key}_minutes"] = f"{results[name]['seconds'] / 60:.1f}"
+        lines[f"{key}_cpu_s_per_cycle"] = f"{results[name]['cpu'] / total:.3f}"
+        lines[f"{key}_reruns"] = f"{results[name]['reruns']}"
+    lines = {prefix + name: value for name, value in lines.items()}
     width = max(len(name) for name in lines)
     for name, value in lines.items():
         print(f"{name:<{width}} = {value}")
@@ -286,16 +316,14 @@ def report(values, results):
     print(f"reltol_check: {RECORD} cycles put bin 1 alone in the band, so the in-band error "
           f"is a stand-in and not the specification's SNDR, and it cannot resolve 0.5 dB "
           f"once the records have taken different paths")
-    if compared < SHORTEST_COMPARISON:
-        print(f"reltol_check: FAILED, undecided: only {compared} record cycles lie before "
-              f"the first differing bit, fewer than {SHORTEST_COMPARISON}")
+    failures = verdict(values)
+    for failure in failures:
+        print(f"reltol_check: {bench} FAILED, {failure}")
+    if failures:
         return 1
-    if values["v1_max_pct"] > LIMIT_PCT:
-        print(f"reltol_check: FAILED, V1 differs by up to {values['v1_max_pct']:.4f} % of "
-              f"full scale, more than {LIMIT_PCT} %")
-        return 1
-    print(f"reltol_check: V1 within {LIMIT_PCT} % of full scale (largest difference "
-          f"{values['v1_max_pct']:.4f} %) over {compared} record cycles")
+    print(f"reltol_check: {bench} passes: equal bits and codes, V1 within {LIMIT_PCT} % of "
+          f"full scale (largest difference {values['v1_max_pct']:.4f} %) over "
+          f"{values['compared_cycles']} record cycles, e1_leak within a tenth of its margin")
     return 0
 
 
@@ -303,8 +331,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="whole modulator at tt with the benches' tolerances and a tight reference")
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "reltol_check")
+    parser.add_argument("--variant", nargs=3, action="append", default=[],
+                        metavar=("NAME", "OPTIONS", "STEPS"),
+                        help="a further bench setting against the same reference, its "
+                             "maximum steps comma-separated (development only)")
     args = parser.parse_args(argv)
     directory = args.dir.resolve()
+
+    runs = {"reference": REFERENCE, "bench": BENCH}
+    for name, options, steps in args.variant:
+        if name in runs or not re.fullmatch(r"[a-z0-9_]+", name):
+            parser.error(f"variant name '{name}' is taken or not a plain word")
+        runs[name] = dict(BENCH, options=options, steps=tuple(steps.split(",")))
 
     try:
         base = mash_chunks.standalone_environment(directory)
@@ -313,30 +351,43 @@ def main(argv=None):
         return 1
     init = (directory / "unsplit" / ".spiceinit").read_text()
     envs = {}
-    for name in RUNS:
+    for name in runs:
         folder = directory / name
         folder.mkdir(exist_ok=True)
         (folder / ".spiceinit").write_text(init)
         envs[name] = dict(base, dir=str(folder))
 
+    # the reference takes longest, so it starts first and the benches share the other worker
     with ProcessPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run, name, envs[name]) for name in RUNS}
+        futures = {name: pool.submit(run, name, envs[name], settings)
+                   for name, settings in runs.items()}
         results = {name: future.result() for name, future in futures.items()}
-    for name in RUNS:
+    for name in runs:
         text = (directory / f"{name}.log").read_text().strip()
         print(f"{name} run: " + text.replace("\n", f"\n{name} run: "))
-    failed = [name for name, result in results.items() if "error" in result]
-    for name in failed:
-        print(f"reltol_check: the {name} run failed: {results[name]['error']}")
-    if failed:
+    for name, result in results.items():
+        if "error" in result:
+            print(f"reltol_check: the {name} run failed: {result['error']}")
+    if "error" in results["reference"]:
         return 1
 
-    try:
-        values = figures(results)
-    except ValueError as error:
-        print(f"reltol_check: FAILED, no comparison: {error}")
-        return 1
-    return report(values, results)
+    status = 0
+    for name in runs:
+        if name == "reference":
+            continue
+        if "error" in results[name]:
+            status = 1 if name == "bench" else status
+            continue
+        try:
+            values = figures(results, name)
+        except ValueError as error:
+            print(f"reltol_check: {name} FAILED, no comparison: {error}")
+            status = 1 if name == "bench" else status
+            continue
+        outcome = report(values, results, name)
+        if name == "bench":
+            status = outcome
+    return status
 
 
 if __name__ == "__main__":

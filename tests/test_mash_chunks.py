@@ -330,7 +330,7 @@ def test_chunk_deck_adds_gear_when_the_header_lacks_it(tmp_path):
     assert not chunks.header_has_gear(header)
     deck = chunks.chunk_deck("t", chunks.Chunk(0, 0.0, 32.25), TPER, mash_dc.input_lines,
                              header, cells_file(tmp_path), "40n", (), False)
-    assert "rshunt=1e12 num_threads=1 method=gear" in deck
+    assert chunks.OPTIONS + " method=gear" in deck
     assert ".ic" not in deck.split("mash_sources.inc")[1]
 
 
@@ -353,6 +353,13 @@ def write_raw(path, stop):
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.tobytes())
 
 
+@pytest.fixture
+def few_state_nodes(monkeypatch):
+    """The stand-in's cell netlist is empty, so only V1's nodes are checked."""
+    monkeypatch.setattr(chunks, "state_nodes",
+                        lambda *arguments: {"xmash.v1p", "xmash.v1n"})
+
+
 def stand_in(failures):
     """run_ngspice that fails the first `failures` runs of every chunk."""
     runs = []
@@ -368,7 +375,7 @@ def stand_in(failures):
     return run, runs
 
 
-def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch):
+def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch, few_state_nodes):
     header = tmp_path / "hdr.inc"
     header.write_text(".option method=gear\n")
     run, runs = stand_in(failures=2)
@@ -376,7 +383,7 @@ def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch):
     env = {"header": str(header), "netlist": cells_file(tmp_path), "dir": tmp_path / "run"}
     data, reruns = chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
     assert reruns == 4
-    assert [step for _, (_, step) in runs] == ["40n", "20n", "13n"] * 2
+    assert [step for _, (_, step) in runs] == list(chunks.MAX_STEPS[:3]) * 2
     assert data["scale"][0] == 0.0 and data["scale"][-1] == pytest.approx(40 * TPER)
     assert np.all(np.diff(data["scale"]) > 0)
     assert np.allclose(data["vod1"], -0.1) and np.allclose(data["isup"], -1.2)
@@ -387,7 +394,7 @@ def test_failed_chunks_rerun_with_the_next_steps(tmp_path, monkeypatch):
     assert not list((tmp_path / "run").glob("*.raw"))
 
 
-def test_a_chunk_that_always_fails_names_itself_and_its_step(tmp_path, monkeypatch):
+def test_a_chunk_that_always_fails_names_itself_and_its_step(tmp_path, monkeypatch, few_state_nodes):
     header = tmp_path / "hdr.inc"
     header.write_text(".option method=gear\n")
     run, runs = stand_in(failures=99)
@@ -395,12 +402,12 @@ def test_a_chunk_that_always_fails_names_itself_and_its_step(tmp_path, monkeypat
     env = {"header": str(header), "netlist": cells_file(tmp_path), "dir": tmp_path / "run"}
     with pytest.raises(chunks.ChunkError) as error:
         chunks.simulate("t", 40, mash_dc.input_lines, env, chunk_cycles=32, log=io.StringIO())
-    assert [step for _, (_, step) in runs] == ["40n", "20n", "13n", "7n", "10n"]
+    assert [step for _, (_, step) in runs] == [*chunks.MAX_STEPS, chunks.LAST_STEP]
     assert "reltol=1e-4" in (tmp_path / "run" / "chunk000.sp").read_text()
     assert "chunk 1 of 2" in str(error.value) and "10n" in str(error.value)
 
 
-def test_a_chunk_that_stops_twice_is_split_before_the_stop(tmp_path, monkeypatch):
+def test_a_chunk_that_stops_twice_is_split_before_the_stop(tmp_path, monkeypatch, few_state_nodes):
     header = tmp_path / "hdr.inc"
     header.write_text(".option method=gear\n")
     runs = []
@@ -421,7 +428,8 @@ def test_a_chunk_that_stops_twice_is_split_before_the_stop(tmp_path, monkeypatch
     assert reruns == 2
     titles = [title for title, _ in runs]
     assert "periods 0 to 9," in titles[2] and "periods 9 to 32.25," in titles[3]
-    assert [step for _, step in runs] == ["40n", "20n", "40n", "40n", "40n"]
+    first, second = chunks.MAX_STEPS[:2]
+    assert [step for _, step in runs] == [first, second, first, first, first]
     assert data["scale"][-1] == pytest.approx(40 * TPER)
     assert np.all(np.diff(data["scale"]) > 0)
 
