@@ -25,7 +25,8 @@ from model.spice_data import SpiceDataError  # noqa: E402
 # Settings
 # ----------------------------------------------------------------------------
 
-WARMUP = 16
+# stage 1 follows its ideal steps from the first cycle on (mash_dc's warm-up)
+WARMUP = 8
 RECORD = 256
 # periods after the record for the last cycle's decision and DAC phase
 TAIL = 2

@@ -15,10 +15,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mash_chunks  # noqa: E402
 from combiner_replay import replay  # noqa: E402
 from mash_samples import y1_dac_mismatches  # noqa: E402
-from model.measure import combine, e1_leak  # noqa: E402
+from model.measure import G1, G2, VREF, combine, e1_leak  # noqa: E402
 
 WARMUP = 20
-RECORD = 400
+# The record is sized by count from its figures' resolution:
+#   e1_leak                its standard error, printed as a note
+#   stage1_mean_error_pct  stage 1's mean is off by at most its V1 swing over
+#                          g1 N, 0.33 V at tt, so 160 cycles resolve 2.9 % of
+#                          the input (400 cycles 1.2 %)
+#   y1_dac_mismatches      none in N cycles bounds the rate below 3/N (95 %)
+RECORD = 160
 # periods after the record for the last cycle's bits and the combiner's
 # code of it, which leaves the RTL three falling clk edges later
 TAIL = 4
@@ -54,6 +60,44 @@ def combiner_codes(data, samples, vdd, directory):
     return by_cycle
 
 
+def coefficient_standard_error(response, regressors):
+    """Least-squares coefficients and their standard errors.
+
+    regressors is samples x terms. The error comes from the residual's
+    variance over the degrees of freedom that the fit leaves.
+    """
+    response = np.asarray(response, dtype=float)
+    regressors = np.asarray(regressors, dtype=float)
+    if regressors.ndim != 2 or regressors.shape[0] != response.size:
+        raise ValueError(f"regressors of shape {regressors.shape} for {response.size} samples")
+    freedom = response.size - regressors.shape[1]
+    if freedom < 1:
+        raise ValueError(f"{response.size} samples leave no freedom for "
+                         f"{regressors.shape[1]} terms")
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(regressors))):
+        raise ValueError("NaN or inf in the regression")
+    normal = regressors.T @ regressors
+    if np.linalg.matrix_rank(normal) < regressors.shape[1]:
+        raise ValueError("the regressors are not independent")
+    coefficients = np.linalg.solve(normal, regressors.T @ response)
+    residual = response - regressors @ coefficients
+    variance = residual @ residual / freedom
+    return coefficients, np.sqrt(variance * np.diag(np.linalg.inv(normal)))
+
+
+def e1_leak_standard_error(v1, y1, y2, u, v2, y, vref=VREF, g1=G1, g2=G2):
+    """Standard error of e1_leak with v2 and the codes y, over the same regressors."""
+    v1, y1, y2, v2 = (np.asarray(values, dtype=float) for values in (v1, y1, y2, v2))
+    y = np.asarray(y, dtype=float)
+    if not (v1.size == y1.size == y2.size == v2.size == y.size + 1):
+        raise ValueError("v1, y1, y2 and v2 need one cycle more than the codes y")
+    residual = vref * y - np.broadcast_to(np.asarray(u, dtype=float), v1.shape)[:-1]
+    first = np.diff(vref * y1 - v1 / g1)
+    second = np.diff(vref * y2 - v2 / g2, n=2)
+    _, errors = coefficient_standard_error(residual[1:], np.column_stack([first[1:], second]))
+    return float(errors[0])
+
+
 def figures(data, samples, vdd, record):
     """Figures of a record; raises ValueError."""
     if len(samples["v1"]) < WARMUP + record:
@@ -66,6 +110,10 @@ def figures(data, samples, vdd, record):
     model = combine(samples["y1"][window], samples["y2"][window])
     leak = e1_leak(samples["v1"][window], samples["y1"][window], samples["y2"][window],
                    u=INPUT_V, v2=samples["v2"][window], y=rtl)
+    error = e1_leak_standard_error(samples["v1"][window], samples["y1"][window],
+                                   samples["y2"][window], INPUT_V, samples["v2"][window], rtl)
+    # on stderr, because a line on stdout would be a figure of the bench
+    print(f"note: e1_leak standard error {error:.5f} over {record} cycles", file=sys.stderr)
     mean_output = 0.5 * samples["y1"][window].mean()
     return {
         "e1_leak": f"{leak:.4f}",

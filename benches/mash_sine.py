@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mash_chunks  # noqa: E402
 from model.measure import combine, sndr_db, supply_power_mw  # noqa: E402
 
-WARMUP = 32
+WARMUP = 8
 # One tone period. Two would put the tone in bin 2 with noise read in bins 4
 # to 8, but 2080 cycles cost about 90 minutes of one thread, beyond the
 # bench's hour. With the tone in bin 1 the noise is read in bins 3 and 4,
