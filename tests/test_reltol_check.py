@@ -225,3 +225,45 @@ def test_input_is_taken_at_the_end_of_the_next_phase_1():
                        atol=1e-3 * TPER)
     with pytest.raises(ValueError):
         check.sample_instants(data, np.array([5.99]) * TPER)
+
+
+# ----------------------------------------------------------------------------
+# Verdict
+# ----------------------------------------------------------------------------
+
+def passing():
+    return {"compared_cycles": COUNT, "y1_differences": 0, "y2_differences": 0,
+            "code_differences": 0, "v1_max_pct": 0.02, "bench_e1_leak": 0.0050,
+            "reference_e1_leak": 0.0040}
+
+
+def test_equal_runs_pass():
+    assert check.verdict(passing()) == []
+
+
+@pytest.mark.parametrize("key", ["y1_differences", "y2_differences", "code_differences"])
+def test_one_differing_bit_or_code_fails(key):
+    values = dict(passing(), **{key: 1})
+    assert any(key.split("_")[0] in failure for failure in check.verdict(values))
+
+
+def test_v1_beyond_a_tenth_of_the_agreement_margin_fails():
+    assert check.verdict(dict(passing(), v1_max_pct=0.0999)) == []
+    assert "V1" in check.verdict(dict(passing(), v1_max_pct=0.1001))[0]
+
+
+@pytest.mark.parametrize("bench, reference", [(0.0040, 0.0140), (0.0140, 0.0040)])
+def test_e1_leak_beyond_a_tenth_of_its_margin_fails_either_way(bench, reference):
+    # margin 0.1 - reference; a shift of 0.01 exceeds a tenth of 0.086 or 0.096
+    failures = check.verdict(dict(passing(), bench_e1_leak=bench, reference_e1_leak=reference))
+    assert len(failures) == 1 and "e1_leak" in failures[0]
+
+
+def test_e1_leak_within_a_tenth_of_its_margin_passes():
+    values = dict(passing(), bench_e1_leak=0.0130, reference_e1_leak=0.0040)
+    assert check.verdict(values) == []
+
+
+def test_a_short_comparison_is_undecided():
+    failures = check.verdict(dict(passing(), compared_cycles=check.SHORTEST_COMPARISON - 1))
+    assert "undecided" in failures[0]
