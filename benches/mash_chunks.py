@@ -60,11 +60,12 @@ CONTROL_EXTRA = ()
 
 # chgtol 3e-15 makes the comparators regenerate in fine enough steps: with
 # the default 1e-14 the latch bench decided 10 mV inputs the wrong way.
-# trtol is held at 70 for the same reason. At 100 and 200, and with trap,
-# the latches decided 3 to 30 mV inputs the wrong way in 48 cycles. KLU
-# costs about 4 % less than the default solver in these transients, and
-# no chunk deck runs .noise, which KLU breaks.
-OPTIONS = "reltol=2e-4 trtol=70 chgtol=3e-15 rshunt=1e12 num_threads=1 klu"
+# trtol stays at 50 for the same reason. At 70 the reltol check's 256
+# cycles took another path from cycle 136 on, and at 100 and 200, and with
+# trap, the latches decided 3 to 30 mV inputs the wrong way in 48 cycles.
+# KLU costs about 4 % less than the default solver in these transients,
+# and no chunk deck runs .noise, which KLU breaks.
+OPTIONS = "reltol=2e-4 trtol=50 chgtol=3e-15 rshunt=1e12 num_threads=1 klu"
 
 NETLISTS = (
     ROOT / "build" / "nyala_int1_core.sp",
