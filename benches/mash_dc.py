@@ -20,14 +20,14 @@ from model.measure import G1, G2, VREF, combine, e1_leak  # noqa: E402
 WARMUP = 20
 # The record is sized by count from its figures' resolution:
 #   e1_leak                standard error 0.0011 to 0.0016 over 160 cycles at
-#                          the three corners, under a fiftieth of its margin,
-#                          printed as a note
+#                          the three corners, and 0.0019 over 128 at ff_hot,
+#                          under a fortieth of its margin, printed as a note
 #   stage1_mean_error_pct  stage 1's mean is off by at most its V1 swing over
-#                          g1 N, 0.33 V at tt, so 128 cycles resolve 3.7 % of
+#                          g1 N, 0.33 V at tt, so 96 cycles resolve 4.9 % of
 #                          the input (400 cycles 1.2 %)
 #   y1_dac_mismatches      none in N cycles bounds the rate below 3/N (95 %)
-# 128 cycles keep each corner's run near 6 CPU minutes.
-RECORD = 128
+# 96 cycles keep ff_hot, the slowest corner, under 6 CPU minutes.
+RECORD = 96
 # periods after the record for the last cycle's bits and the combiner's
 # code of it, which leaves the RTL three falling clk edges later
 TAIL = 4
