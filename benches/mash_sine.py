@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import mash_chunks  # noqa: E402
 from model.measure import combine, sndr_figures, supply_power_mw  # noqa: E402
 
-WARMUP = 32
+WARMUP = 8
 # One tone period, because two cost about 90 minutes of one thread. The tone
 # and its harmonics are fitted at the known frequency and only the tone is
 # subtracted, so the harmonics in bins 2 and 3 count with the noise in bins
