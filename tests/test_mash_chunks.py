@@ -4,7 +4,6 @@
 
 import io
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,8 +22,6 @@ from model.spice_data import SpiceDataError  # noqa: E402
 
 TPER = 976.5625e-9
 VDD = 1.2
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
-                                   reason="ngspice is not installed")
 
 
 def run_deck(folder, text, name="deck.sp"):
@@ -53,15 +50,16 @@ def check_rc(raw):
     assert final["out"] == pytest.approx(1 - np.exp(-5), abs=2e-3)
 
 
-def test_raw_file_of_the_cases_folder():
-    # made by ngspice 45 from tests/cases/rc_tran.sp
-    check_rc(chunks.read_raw(CASES / "rc_tran.raw"))
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    """The raw file that ngspice writes from tests/cases/rc_tran.sp."""
+    folder = tmp_path_factory.mktemp("rc")
+    run_deck(folder, (CASES / "rc_tran.sp").read_text(), "rc.sp")
+    return folder / "rc_tran.raw"
 
 
-@needs_ngspice
-def test_raw_file_of_a_real_run(tmp_path):
-    run_deck(tmp_path, (CASES / "rc_tran.sp").read_text(), "rc.sp")
-    check_rc(chunks.read_raw(tmp_path / "rc_tran.raw"))
+def test_raw_file_of_a_real_run(rc_raw):
+    check_rc(chunks.read_raw(rc_raw))
 
 
 def test_raw_reader_takes_the_last_row_of_a_hand_built_file(tmp_path):
@@ -78,8 +76,8 @@ def test_raw_reader_takes_the_last_row_of_a_hand_built_file(tmp_path):
 
 @pytest.mark.parametrize("damage", ["truncated", "longer", "count", "no_binary", "ascii",
                                     "complex", "variables", "nan"])
-def test_raw_reader_rejects_a_damaged_file(tmp_path, damage):
-    blob = (CASES / "rc_tran.raw").read_bytes()
+def test_raw_reader_rejects_a_damaged_file(tmp_path, rc_raw, damage):
+    blob = rc_raw.read_bytes()
     marker = blob.index(b"Binary:\n") + len(b"Binary:\n")
     header, data = blob[:marker], blob[marker:]
     if damage == "truncated":
@@ -273,7 +271,6 @@ def test_a_half_period_tone_error_is_caught():
         assert not np.allclose(shifted, unsplit_tone(start * TPER + local), atol=1e-3)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("start", [2.25, 64.25, 544.25])
 def test_ngspice_sources_of_a_chunk_continue_the_unsplit_ones(tmp_path, start):
     """The clock line of mash_sources.inc and the tone line, run by ngspice."""

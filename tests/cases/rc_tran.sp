@@ -1,5 +1,5 @@
 * rc: 1 kohm, 1 nF, 1 V source, capacitor held at 0 V by .ic for the operating point
-* rc_tran.raw beside this deck is its output, written by ngspice -b rc_tran.sp
+* tests/test_mash_chunks.py runs it and reads the rc_tran.raw that it writes
 v1 in 0 1
 r1 in out 1k
 c1 out 0 1n
