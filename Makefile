@@ -85,7 +85,7 @@ flow:
 tests/cases/combiner_model.txt: tb/make_cases.py model/mash.py
 	$(PYTHON) tb/make_cases.py
 
-# Outside CI: about 25 minutes of mash_dc at tt, then its bits as the
+# Outside CI: about 5 minutes of mash_dc at tt, then its bits as the
 # combiner bench's second case
 combiner_mash_dc: netlists
 	signoff sim signoff/nyala.toml mash_dc --corner tt --samples 0 --out build/mash_dc
