@@ -431,3 +431,92 @@ while the block was designed.
    extracted names when the netlist holds them (a test covers both
    netlists), and the tt settling figure of the model moved from 3.1e-6 to
    4.6e-6.
+
+5 Figures and simulation cost
+-----------------------------
+
+5.1 One offset for both swing ends
+   pole_post.py fitted the +0.3 V and -0.3 V holds with one shared offset,
+   so it saw only the odd part of the leak. A leak of 3.9e-4 at one end
+   read 1.95e-4, and an offset that moved between the holds was read as
+   part of ε. The schedule now holds the output at zero first. The zero
+   hold sets the offset per cycle, and each swing end is fitted against it
+   with an ε of its own. pole_error is the larger |ε|, and the post fails
+   when either end's standard error exceeds 2e-5. Tests cover a one-sided
+   leak in both orders and an offset that moves between the holds.
+
+5.2 First hold before the common mode settled
+   The old initial condition started the CMFB gate at 0.24 V, 76 mV above
+   its settled level at ff_hot, so the output common mode rose from 421 mV
+   over the first hold and the step per cycle drifted from -12 to +5 uV.
+   The pole benches now start the CMFB gate at vbn, read by a 1 ns run
+   before the main one, and leave the first five cycles of the zero hold
+   unfitted. The fitted zero hold at ff_hot then steps 11.8 uV per cycle
+   with a standard error of 0.2 uV.
+
+5.3 Stack margins lost at the reset
+   After alterparam and reset, ngspice drops the save of device vectors
+   (@n...[vds]), and let then reads one constant, so every stack margin
+   came out the same at both ends. The save now follows the reset, and the
+   post fails when every margin is constant through the record.
+
+5.4 Tone fit of the transistor SNDR
+   An unweighted fit of DC, sine and cosine also took in the step that the
+   shaped noise makes at the record's ends, and an ideal modulator with a
+   5 mV offset read 65 dB. Fitting the tone alone under a Hann weight
+   absorbed a -75 dBc second harmonic, which overlaps the tone in bin 1.
+   DC and harmonics 1 to 3 are now fitted jointly under a Tukey weight,
+   and only DC and the tone are subtracted, so the harmonics stay in the
+   residual. The function reads -70 dBc harmonics within 0.1 dB, and a
+   -75 dBc second harmonic on an ideal record reads below 77 dB.
+
+5.5 Gain error from the large settling step
+   The settled step of the settle deck gave a gain error of -1.0 %, because
+   its predictor had sampled the old input, so the CDS did not correct the
+   OTA's gain for that step. The settle deck now adds two held-input
+   segments of three cycles each (±0.125 V), and the gain is read from each
+   segment's middle cycle, which leaves out the input feedthrough of about
+   1.8e-3 V/V in the cycles where the input changes. This gives +2.63e-3 at
+   tt, near the 2.36e-3 that the agree bench fits from the transistors'
+   V1. int2's step run (benches/settle2.sp) uses the same scheme.
+
+5.6 Settling reference of eleven slow cycles
+   The tenfold-period reference simulated eleven whole cycles at a tenth of
+   the clock rate and took about four of the settle bench's five minutes.
+   The reference is now one run in which only the step cycle's
+   integration phase is held for eleven phases, with the same history
+   before it, and the CMFB gate is tied to vbn by 1 TΩ so that the
+   operating point finds it at every corner. With chgtol 1e-15 and a 10 ns
+   maximum step the settle bench takes about 40 s, and a reference at
+   reltol 1e-5, chgtol 1e-18 and 2 ns read 0.0001 % against the bench's
+   0.0002 % at tt.
+
+5.7 Faster step control that decided the latches wrongly
+   Three attempts to make the whole modulator faster were measured on 48
+   cycles of mash_dc's circuit at tt against the bench settings. Trap
+   integration (1.46 s per cycle), trtol 100 and 200 (1.41 and 1.07 s)
+   and trtol 200 with a tighter chgtol decided latch inputs of 3 to 31 mV
+   the wrong way, because the comparators' regeneration was taken in steps
+   too coarse. trtol 70 (1.79 s) passed the short run but left the
+   tenfold-reltol reference's bits at cycle 136 of 256. reltol 5e-4 and
+   1e-3 with trtol 50 (1.50 and 1.65 s) gave 15 and 4 differing bits in
+   48 cycles. KLU saved about 4 %, because device evaluation takes about
+   90 % of the time, itl4 changed nothing, 3 ns clock edges gave nothing,
+   and a 100 ns first maximum step saved about 5 % of the time points.
+   The benches keep reltol 2e-4 and trtol 50 with KLU and the 100 ns first
+   step, 2.03 s per cycle, and the reltol check of 256 cycles found no
+   differing bit or code with V1 within 0.0168 % of full scale.
+
+5.8 Held transient longer than its operating point needed
+   The stability bench settled its integrators for 30 cycles before it
+   froze them. After 14 cycles the output common mode still moved 154 uV
+   per cycle at ss_cold against the 200 uV that the operating point
+   allows. The bench now settles for 18 cycles, where it moves 29 uV at
+   ss_cold, and the margins equal the 30-cycle figures within 0.1 degree.
+
+5.9 Locked limits of blocks not yet drawn
+   The locked limits of the second core and of the bias were added to the
+   lock before either block was drawn, and the project had no copy of
+   them, so the lock check failed every configuration. The files are now
+   copied into signoff/ beside the others, and each will be included in
+   its own configuration when its block is drawn.
