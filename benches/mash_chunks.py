@@ -308,18 +308,8 @@ _GROUND = {"0", "gnd", "gnd!"}
 
 def _statements(text):
     """Top-level netlist statements, continuation lines joined, subcircuits left out."""
-    joined = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if joined:
-                joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line)
     statements, depth = [], 0
-    for statement in joined:
+    for statement in _joined(text):
         word = statement.split()[0].lower()
         if word == ".subckt":
             depth += 1

@@ -362,3 +362,188 @@ were built and run, and are kept here in the same form.
      - tests/test_mash_model.py.
      - Listed as model_test_e2_closed_form in signoff/pending.
 
+
+4 Findings on the specification's landing
+-----------------------------------------
+
+After the whole specification landed, its measurement code, model,
+benches, layout script, logic flow, Makefile and pending list were read in
+full, and the measurement cases were worked on copies with records of
+known answer. The table keeps those findings in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - TR-1
+     - The pole fit shared one offset between the two swing ends, so a leak
+       of 3.9e-4 at one end read 1.95e-4, and the first hold started while
+       the output common mode still settled.
+     - high
+     - A zero hold first sets the offset, each end is fitted against it,
+       pole_error is the larger |ε|, and the post fails when a fit's
+       standard error exceeds 2e-5 (design notes, 5.1 and 5.2).
+     - tests/test_pole_fit.py (one-sided leak in both orders, an offset
+       that moves between the holds, sign, factor of two, a record too
+       short for the standard error, garbled input). pole1 and pole2 print
+       both ends at every corner and sample (CI).
+     - @@TR1@@
+   * - TR-2
+     - The transistor SNDR counted bins 0 to 2 as signal, so a -75 dBc
+       second harmonic passed as signal, and read its noise in two bins.
+     - high
+     - The tone is fitted at its known frequency with DC and its harmonics
+       and subtracted, and bins 1 to 4 of the residual are read as noise
+       and distortion; hd2_dbc and hd3_dbc are printed. The model's SNDR
+       uses the same function (design notes, 5.4).
+     - tests/test_measure.py (a -75 dBc second harmonic on an ideal record
+       reads at most 77 dB, a short or garbled record fails),
+       tests/test_offset_spread.py, mash_sine in CI.
+     - @@TR2@@
+   * - TR-3
+     - The model typed the capacitors as constants and took no stage-2
+       gain error, so int2's Cv 8 % low still read 82.6 dB.
+     - high
+     - The model bench reads both integrators' capacitors from the netlist
+       that it simulates, takes each integrator's gain error from a
+       transistor step run of its own (benches/settle.sp and
+       benches/settle2.sp) and passes the E1 path's error to mash.sndr
+       (design notes, 5.5).
+     - tests/test_model_capacitors.py. Its Cv 8 % low case is a listed
+       miss (model_test_cv_low_fails_sndr in signoff/pending).
+     - @@TR3@@
+   * - TR-4
+     - CI took 297 CPU minutes, 78 minutes on 8 cores and about 150 on 2.
+     - high
+     - Pole benches at reltol 1e-3 with a zero hold and holds sized by the
+       standard error, a one-run settling reference, shorter records of
+       mash_dc and of the held transients, KLU and a 100 ns first step in
+       the modulator benches, and the configurations side by side (design
+       notes, 5.6 to 5.8).
+     - Each bench's CPU minutes in the README from the CI run, and the
+       tenfold-reltol comparisons of the pole benches, the settle bench and
+       the modulator (``make reltol_check``).
+     - @@TR4@@
+   * - TR-5
+     - The first core's layout script is a placer and a channel router, and
+       Cf2 and Cs2 lie outside the common centroid.
+     - medium
+     - The OTA drawn once and both cores drawn by short scripts.
+     - Not built yet, listed as nyala_ota_layout and
+       nyala_int1_core_redraw in signoff/pending.
+     - Not run yet.
+   * - TR-6
+     - The own rule check misses Metal1 spacing beside a stepped edge and
+       N+ inside a PWell block.
+     - medium
+     - Both cases in layout/rule_check.py, with the redrawn cores.
+     - Not built yet, listed as rule_check_cases in signoff/pending.
+     - Not run yet.
+   * - TR-7
+     - The combiner's minimum input delay (2.0 ns) was above the fastest
+       latch.
+     - medium
+     - The fastest latch is measured (benches/latch_delay.sp, ``make
+       latch_timing``), and the minimum input delay is 1.4 ns.
+     - latch_timing on commit f91fb36 (outside CI), and the flow's hold
+       slack at the new delay (CI).
+     - Fastest latch 1.44 ns (y1) and 1.46 ns (y2) at ff, 1.32 V, 0 °C,
+       slowest 3.53 ns at ss, 1.08 V, 85 °C. @@TR7@@
+   * - TR-8
+     - A failed configuration hid the next one's verdict.
+     - low
+     - ``make check`` runs every configuration side by side, prints every
+       log and fails at the end if any failed.
+     - A dry run of the target with a stand-in signoff that fails one
+       configuration printed both verdicts and exited non-zero.
+     - @@TR8@@
+   * - TR-9
+     - The start-up pull-up draws about 3 µA and int2's wire loads are
+       lighter than int1's extraction.
+     - low
+     - The pull-up is sized with the modes, and int2's loads come from its
+       own extraction once it is drawn.
+     - Not built yet, listed as modes_pd_lp and nyala_int2_core in
+       signoff/pending.
+     - Not run yet.
+   * - TR-10
+     - The clock gap was given as 2.5 and 3.0 ns, pole2's holds as ±0.17 V
+       against +0.203 and -0.137 V, and a waveform file was committed.
+     - low
+     - One gap figure from the latch timing run, pole2's holds symmetric
+       and printed, and the raw file written by the test that reads it.
+     - latch_timing on commit f91fb36, pole2 in CI,
+       tests/test_mash_chunks.py.
+     - Gap from p1d falling to p2 rising 2.6, 4.2 and 2.0 ns (tt, ss_cold,
+       ff_hot). @@TR10@@
+   * - TR-11
+     - The chunk restart check ran on the schematic only.
+     - low
+     - Each modulator bench checks, after every chunk, that every node of
+       the netlist it simulates has a restart value, and fails otherwise.
+     - tests/test_chunk_state_nodes.py, with the extracted core and a
+       renamed unlabelled net.
+     - @@TR11@@
+
+5 Findings on the plan beyond the specification
+-----------------------------------------------
+
+The cost budget, the shared OTA cell and second core, and the two modes
+were reviewed with small ngspice runs of the landed cells. Only BR-1 bears
+on the work built so far. BR-2 to BR-5 are covered when the modes are
+built, and each stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 18 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Result
+   * - BR-1
+     - The per-bench targets already summed to about 154 CPU minutes before
+       the drawn second core and the modes.
+     - high
+     - One budget table with every run that later blocks add, 150 CPU
+       minutes in all and 20 for the longest run, and 110 for today's
+       benches before the later work starts.
+     - Each bench's CPU minutes in the README from the CI run.
+     - @@BR1@@
+   * - BR-2
+     - A power-down that pulls gates to the rails leaks about 1 µA at
+       ff_hot.
+     - high
+     - Minimum-length foot switches and a leakage budget per block.
+     - Not built yet, listed as modes_pd_lp in signoff/pending.
+     - Not run yet.
+   * - BR-3
+     - The start-up does not release at a quarter current, and a weaker
+       pull-up wakes too slowly.
+     - high
+     - A pull-up sized against the ECG unit current, the core held at its
+       EMG current until release.
+     - Not built yet, listed as modes_pd_lp in signoff/pending.
+     - Not run yet.
+   * - BR-4
+     - lp left the cascode-bias resistors alone, and the OTA gain fell to
+       about 45 dB.
+     - medium
+     - lp scales the core and the cascode-bias resistors together.
+     - Not built yet, listed as modes_pd_lp in signoff/pending.
+     - Not run yet.
+   * - BR-5
+     - The integrators do not keep their charge through power-down.
+     - medium
+     - A wake-to-valid count from one modulator transient, held by the
+       combiner.
+     - Not built yet, listed as modes_pd_lp in signoff/pending.
+     - Not run yet.
