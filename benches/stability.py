@@ -123,11 +123,18 @@ FATAL = ("error", "aborted", "singular matrix", "timestep too small",
 
 
 def run(deck_path, require_op=False):
+    """Run one deck; its printed values stay in the .log, its messages in the .err.
+
+    ngspice writes messages such as gmin stepping notes to stderr while its
+    stdout is buffered, so one shared file can split a printed line in two.
+    """
     log_path = deck_path.with_suffix(".log")
-    with open(log_path, "w") as log:
+    error_path = deck_path.with_suffix(".err")
+    with open(log_path, "w") as log, open(error_path, "w") as errors:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace").lower()
+                                stdout=log, stderr=errors)
+    text = (log_path.read_text(errors="replace") + "\n"
+            + error_path.read_text(errors="replace")).lower()
     for line in text.splitlines():
         if any(word in line for word in FATAL):
             raise SimulationError(f"{deck_path.name}: {line.strip()}")
@@ -340,6 +347,7 @@ def main():
                 # so the reason stays in the failed attempt's own log
                 kept = deck.with_name(f"tran_failed_{max_step}.log")
                 deck.with_suffix(".log").rename(kept)
+                deck.with_suffix(".err").rename(kept.with_suffix(".err"))
                 print(f"note: held transient retried after maximum step {max_step}, "
                       f"reason in {kept.name}", file=sys.stderr)
         points = post.operating_points(directory / post.TRANSIENT_FILE, vdd, post.PERIOD)
