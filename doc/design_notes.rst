@@ -520,3 +520,13 @@ while the block was designed.
    them, so the lock check failed every configuration. The files are now
    copied into signoff/ beside the others, and each will be included in
    its own configuration when its block is drawn.
+
+5.10 Printed line split by a message
+   In the clean-clone run of commit deef3bc the stability bench failed at
+   tt with "vds printed without vdss". ngspice wrote a gmin stepping note
+   to stderr while its buffered stdout went to the same file, and the note
+   landed inside a printed line. The 18-cycle transient had moved the
+   frozen operating point just enough for the .ac's operating point to need
+   gmin stepping. The bench now keeps stderr in a file of its own, scans
+   both files for errors and reads the printed values from stdout alone,
+   and tests/test_stability_run.py covers both.
