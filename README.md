@@ -288,7 +288,9 @@ typical corner and prints its SNDR, power and integrator peaks. `make check`
 netlists every schematic, draws and extracts the core, runs the tests of
 the measurement code, the model and the combiner's scripts and the
 project's rule check of the layout, and then `signoff run` on every
-configuration in signoff/. CI calls `make check` through `.ci/run`, which
+configuration in signoff/. The configurations run side by side, each into
+its own log under build/check/, and the target prints every log and fails
+at the end if any of them failed. CI calls `make check` through `.ci/run`, which
 installs the Python packages and Icarus Verilog if they are missing and
 prints signoff/pending at the end. `make logic` and `make flow` run the
 combiner's benches and its stock flow alone.
@@ -310,7 +312,16 @@ and shows which pairing of y1 and V1 its step follows. On commit 1c360e7 at
 tt it fitted int2's step with 0.19 mV rms for the designed pairing and
 59.6 mV for the pairing one cycle off, with gains of 0.166 on y1 Vref and
 -0.501 on V1 against 1/6 and -1/2. `make crossings` gives the table of
-section 2.5. `make fault_y1_select` runs mash_dc at the three corners on a
+section 2.5. `make latch_timing` measures each latch's output delay after
+its clock edge and the clock generator's gaps at the three corners and at
+the fastest and slowest crossings (crossings/latch_timing.toml). Its run
+of commit f91fb36 found the fastest latch at ff, 1.32 V, 0 °C with 1.44 ns
+(y1) and 1.46 ns (y2) and the slowest at ss, 1.08 V, 85 °C with 3.53 ns,
+so the combiner's SDC takes 1.4 ns as its minimum input delay and 20 ns as
+its maximum. The gap from p1d falling to p2 rising was 2.6, 4.2 and
+2.0 ns (tt, ss_cold, ff_hot). Its verdict is SIGNOFF FAIL because the
+configuration includes no locked limits, which the lock check asks of
+every configuration, while its own four rows passed. `make fault_y1_select` runs mash_dc at the three corners on a
 copy whose int2 y1 selects are tied off. On a copy of the tree between
 commits 0b2d2b9 and 5b498b0, e1_leak read 1.401, 1.402 and 1.397 (tt,
 ss_cold, ff_hot) against the 0.1 limit, so transistor_cancellation fails at
