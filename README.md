@@ -319,9 +319,9 @@ of commit f91fb36 found the fastest latch at ff, 1.32 V, 0 °C with 1.44 ns
 (y1) and 1.46 ns (y2) and the slowest at ss, 1.08 V, 85 °C with 3.53 ns,
 so the combiner's SDC takes 1.4 ns as its minimum input delay and 20 ns as
 its maximum. The gap from p1d falling to p2 rising was 2.6, 4.2 and
-2.0 ns (tt, ss_cold, ff_hot). Its verdict is SIGNOFF FAIL because the
-configuration includes no locked limits, which the lock check asks of
-every configuration, while its own four rows passed. `make fault_y1_select` runs mash_dc at the three corners on a
+2.0 ns (tt, ss_cold, ff_hot), and the configuration's four rows passed.
+That run ended in SIGNOFF FAIL only because the project then lacked the
+copies of two locked files, whose lock check now passes. `make fault_y1_select` runs mash_dc at the three corners on a
 copy whose int2 y1 selects are tied off. On a copy of the tree between
 commits 0b2d2b9 and 5b498b0, e1_leak read 1.401, 1.402 and 1.397 (tt,
 ss_cold, ff_hot) against the 0.1 limit, so transistor_cancellation fails at
