@@ -230,7 +230,10 @@ def int2_gains(path):
     rest, v1_only, v1_and_y2 = (steps[cycle - 1] for cycle in SETTLE2_CYCLES)
     v1_gain = -(v1_only - rest) / SETTLE2_V1[0]
     y2_gain = (v1_and_y2 - rest) + v1_gain * SETTLE2_V1[1]
-    if not (0.4 < v1_gain < 0.6 and 0.13 < y2_gain < 0.2):
+    # The bounds catch a swapped sign or a factor of two in the record, as
+    # settle_post's do for int1, and admit the large gain errors of an OTA
+    # whose gain has collapsed, which the model must then turn into its SNDR.
+    if not (0.3 < v1_gain < 0.75 and 0.1 < y2_gain < 0.25):
         raise BlockError(f"{path}: int2 gains {v1_gain:.4g} (V1) and {y2_gain:.4g} (y2) "
                          "are not near 1/2 and 1/6")
     return v1_gain, y2_gain

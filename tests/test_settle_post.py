@@ -93,6 +93,22 @@ def test_int2_gains(tmp_path):
     assert y2_gain == pytest.approx(0.1669, rel=1e-6)
 
 
+def test_int2_gains_of_a_weak_ota_are_read(tmp_path):
+    # about what int2 gives at ff_hot with its OTA near 20 dB
+    path = write_record(tmp_path / "settle2.txt", settle2_levels(0.4204, 0.1162),
+                        names=("vod",), long_phases=1)
+    assert model_blocks.int2_gains(path) == pytest.approx((0.4204, 0.1162), rel=1e-6)
+
+
+@pytest.mark.parametrize("v1_gain, y2_gain", [(1.0, 0.1667), (0.5, 1 / 3), (0.25, 0.1667),
+                                              (0.5, 1 / 12)])
+def test_int2_gains_fail_on_a_factor_of_two(tmp_path, v1_gain, y2_gain):
+    path = write_record(tmp_path / "settle2.txt", settle2_levels(v1_gain, y2_gain),
+                        names=("vod",), long_phases=1)
+    with pytest.raises(model_blocks.BlockError, match="not near"):
+        model_blocks.int2_gains(path)
+
+
 def test_int2_gains_fail_on_a_swapped_sign_or_short_record(tmp_path):
     path = write_record(tmp_path / "settle2.txt", settle2_levels(-0.5, 0.1667),
                         names=("vod",), long_phases=1)
