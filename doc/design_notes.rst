@@ -530,3 +530,14 @@ while the block was designed.
    gmin stepping. The bench now keeps stderr in a file of its own, scans
    both files for errors and reads the printed values from stdout alone,
    and tests/test_stability_run.py covers both.
+
+5.11 Planted gain collapse stopped by a plausibility bound
+   In the clean-clone run of commit 1e39255 the cascode-bias fault was not
+   caught at ff_hot. The model bench exited with an error instead of a
+   figure, because int2's step run gave gains of 0.420 on the V1 path and
+   0.116 on the y2 path, outside the ±20 % that the bench allowed around
+   1/2 and 1/6, and a crash is no catch. The bound was meant to reject a
+   broken record, not a weak circuit. It now rejects a swapped sign or a
+   factor of two, as the bound on int1's gain does, and the model turns a
+   collapsed OTA's gain errors into its SNDR. Tests read the weak OTA's
+   gains and reject each factor of two.
