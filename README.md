@@ -155,7 +155,8 @@ two's-complement code with a valid flag. tb/logic_bench.py runs its
 self-checking Icarus bench on two cases, a 2000-cycle record of the model
 (tests/cases/combiner_model.txt, made by tb/make_cases.py) and the bits of
 a 420-cycle mash_dc run at tt (tests/cases/combiner_mash_dc.txt, made by
-tb/mash_dc_case.py), and a reset test that counts X and Z outputs. mash_dc
+tb/mash_dc_case.py and committed in 85734c8, when mash_dc still
+recorded 400 cycles), and a reset test that counts X and Z outputs. mash_dc
 replays its recorded clk, y1 and y2 through the same RTL
 (benches/combiner_replay.py) and forms transistor_cancellation from the
 RTL's codes. flow/run_flow.sh takes the combiner through the stock
