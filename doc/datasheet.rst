@@ -122,7 +122,7 @@ ff_hot     ff       1.32 V  85 °C
 ----------------------------
 
 The table gives every row of the specification at every corner, from the
-clean-clone CI run of commit 538f489 (`signoff run` of both
+clean-clone CI run of commit 15145a8 (`signoff run` of both
 configurations). "Extracted" means that the first integrator's core is
 simulated from its extracted layout, capacitance only, with every other
 block a schematic. The model rows take their parameters from that
@@ -140,32 +140,32 @@ corner's block runs on the extracted core.
      - Source
    * - Pole error, int1
      - ≤ 2e-4
-     - 3.18e-5
-     - 2.09e-5
-     - 5.12e-5
+     - 3.15e-5
+     - 2.35e-5
+     - 4.61e-5
      - extracted
    * - Pole error, int1, 8 mismatch samples at tt
      - ≤ 2e-4
-     - 3.16e-5 to 3.23e-5
+     - 3.15e-5 to 3.29e-5
      -
      -
      - extracted
    * - Pole error, int2
      - ≤ 2e-4
-     - 2.57e-5
-     - 1.21e-5
-     - 1.96e-5
+     - 2.64e-5
+     - 1.20e-5
+     - 2.05e-5
      - schematic
    * - Settling error, int1
      - ≤ 0.05 %
-     - 0.0005 %
-     - 0.0147 %
-     - 0.0005 %
+     - 0.0002 %
+     - 0.0120 %
+     - 0.0019 %
      - extracted
    * - Phase margin, int1, DM / CM
      - ≥ 60°
      - 95.3° / 92.0°
-     - 104.5° / 93.6°
+     - 104.4° / 93.6°
      - 93.5° / 91.5°
      - schematic
    * - Phase margin, int2, DM / CM
@@ -194,38 +194,48 @@ corner's block runs on the extracted core.
      - schematic
    * - SNDR, -6 dBFS, transistors
      - ≥ 78 dB
-     - 91.08 dB
+     - 90.81 dB
      -
      -
      - schematic
    * - E1 cancellation (e1_leak)
      - ≤ 0.1
-     - 0.0041
-     - 0.0031
-     - 0.0065
+     - 0.0046
+     - 0.0039
+     - 0.0056
      - schematic, combiner RTL
    * - SNDR, -6 dBFS
      - ≥ 78 dB
-     - 82.63 dB
-     - 83.20 dB
-     - 81.76 dB
+     - 82.61 dB
+     - 83.40 dB
+     - 82.02 dB
      - model
    * - Peak SNDR, -2 dBFS (stretch)
      - ≥ 82 dB
-     - 86.68 dB
-     - 86.70 dB
-     - 85.44 dB
+     - 86.71 dB
+     - 86.95 dB
+     - 85.99 dB
      - model
    * - Model agreement, V1
      - ≤ 1 % of full scale rms
-     - 0.082 %
-     - 0.286 %
-     - 0.074 %
+     - 0.156 %
+     - 0.303 %
+     - 0.160 %
      - model against extracted
 
 The transistor SNDR and power are judged at tt alone, because a record of
-a spectrum's length takes about an hour of one thread, and the model
-carries SNDR over the corners. The transistor SNDR reads higher than the
+a spectrum's length takes about 35 minutes of one thread, and the model
+carries SNDR over the corners. The transistor figure fits the tone at its
+known frequency, with DC and its harmonics, subtracts DC and the tone,
+and reads the rest of the band as noise and distortion, so a harmonic in
+the band counts against it. The record of one tone period holds few noise
+bins, so the figure depends on the input offset: the equation model of
+the ideal modulator without noise reads 85.6, 81.4, 89.4, 87.2 and
+93.3 dB on the same record at offsets of 0, +1, -1, +5 and -5 mV
+(model.sweep.offset_spread on commit b921864), and 89.2, 87.5, 89.6, 88.3
+and 88.5 dB on the model's 2^16 samples. In the run named above the
+transistor record left a second harmonic of -89.8 dBc and a third of
+-95.2 dBc. The transistor SNDR reads higher than the
 model's because ngspice's devices are silent in transient, so the
 transistor record holds quantization noise only, while the model adds the
 .noise estimate. The combiner's rows are met as well: no failure and no
@@ -239,14 +249,15 @@ parameters of the CI run named above).
 .. image:: sndr_amplitude.png
    :width: 640
 
-The model does not overload up to full scale, where it reaches 88.8, 89.5
-and 88.2 dB (tt, ss_cold, ff_hot), and it meets 78 dB from about -10 dBFS
-upwards at every corner.
+The model does not overload up to full scale, where it reaches 88.0, 89.1
+and 87.6 dB (tt, ss_cold, ff_hot), and it meets 78 dB from about -10 dBFS
+upwards at tt and ss_cold and from about -9 dBFS at ff_hot (77.3 dB at
+-10 dBFS).
 
 The next figure shows the output spectrum of the transistor record
 (mash_sine, 1024 cycles, schematic) and of the model (2^16 samples at tt,
 with this corner's parameters and its own noise record, which gives
-82.40 dB there). The level is per FFT bin, so the transistor record's
+82.42 dB there). The level is per FFT bin, so the transistor record's
 floor lies 18 dB above the model's for the same noise density.
 
 .. image:: spectrum.png
@@ -267,18 +278,22 @@ and Cf = 1.5 pF.
 
 The pole error ε is defined by the integrator's transfer function
 z^-1/(1 − (1 − ε)z^-1). The pole benches hold the integrator's output at
-two levels near the ends of its swing and fit ε from the transistors'
-per-cycle output, and the figure below shows the fit of pole1.
+zero until its common mode has settled and then near each end of its
+swing. The zero hold gives the offset per cycle, each end's ε is fitted
+against it from the transistors' per-cycle output, and the larger |ε| is
+the figure, so a leak at one end alone is not halved. Each fit's standard
+error must stay below 2e-5. The figure below shows the fit of pole1.
 
 .. image:: pole_fit.png
    :width: 640
 
 The fit above (extracted core, tt) holds the output at +0.301 and
--0.301 V differential and reads 3.18e-5. pole2 holds int2 at +0.203 and
--0.137 V. Each pole bench also prints every output-stack device's Vds −
-Vdsat at the end of each hold. The smallest margin is 47.2, 39.5 and
-50.1 mV in pole1 (tt, ss_cold, ff_hot) and 49.2, 41.3 and 69.6 mV in
-pole2, so every device stays saturated at the swing's ends.
+-0.301 V differential and reads 3.15e-5. pole2 holds int2 at ±0.170 V.
+The ends read 3.15e-5 and 3.13e-5, 2.33e-5 and 2.35e-5, 4.54e-5 and 4.61e-5 in pole1 (high and low at tt, ss_cold and
+ff_hot) and 2.64e-5 and 2.62e-5, 1.19e-5 and 1.20e-5, 2.04e-5 and 2.05e-5 in pole2. Each pole bench also prints every
+output-stack device's Vds − Vdsat at each swing end. The smallest margin
+is 47.3, 39.5, 50.9 mV in pole1 (tt, ss_cold, ff_hot) and
+49.8, 41.8, 70.3 mV in pole2, so every device stays saturated at the swing's ends.
 
 The model derives ε from the OTA's gain through the charge equations of
 the phase table (model/cds.py), with the OTA as an ideal gain and the
@@ -286,8 +301,13 @@ measured capacitance of its input node. The OTA's gain comes from a .dc
 sweep of its differential output with servos that hold the input and the
 common mode (benches/ota_gain.sp).
 
-The table gives the OTA's gain and what the charge equations make of it
-(model bench of the CI run named in section 5). The gain is the least
+The integrators' gain errors come from transistor runs instead, because
+the charge equations leave out the switches and the capacitors' own
+ratios. The settle deck holds int1's input for two segments of three
+cycles, and benches/settle2.sp does the same for int2's V1 and y2 paths,
+and each gain is read from a segment's middle cycle. The table gives the
+OTA's gain, what the charge equations make of it and the gains of the
+step runs (model bench of the CI run named in section 5). The gain is the least
 over a differential output of ±0.35 V, and it changes by less than 0.3 dB
 over that swing.
 
@@ -296,9 +316,13 @@ Figure                                 tt          ss_cold     ff_hot
 =====================================  ==========  ==========  ==========
 OTA gain, least over ±0.35 V           51.16 dB    52.09 dB    49.19 dB
 Node a capacitance                     0.216 pF    0.211 pF    0.222 pF
-Pole error of int1, charge equations   3.9e-6      3.1e-6      6.1e-6
-Gain error of int1, charge equations   -1.9e-5     -1.5e-5     -2.9e-5
-Settling error of int1 (settle deck)   4.6e-6      1.5e-4      4.7e-6
+Pole error of int1, charge equations   3.9e-6      3.1e-6      6.2e-6
+Pole error of int2, charge equations   1.16e-5     9.2e-6      1.88e-5
+Gain error of int1, settle deck        2.63e-3     2.39e-3     2.89e-3
+Gain error of int2, V1 path            -4.4e-4     -2.1e-4     -4.5e-4
+Gain error of int2, y2 path            -4.0e-3     -3.3e-3     -5.3e-3
+E1 path error                          2.65e-3     2.25e-3     3.88e-3
+Settling error of int1 (settle deck)   2.4e-6      1.2e-4      1.9e-5
 =====================================  ==========  ==========  ==========
 
 A plain integrator with this OTA would leak about 9e-4 (Cs/(Cf·A) at
@@ -382,7 +406,7 @@ gives the flow's figures from the run named in section 5.
 Figure                   slow        fast
 =======================  ==========  ==========
 Setup slack              387.04 ns   387.47 ns
-Hold slack               0.953 ns    0.108 ns
+Hold slack               0.737 ns    0.108 ns
 Routing violations       0
 =======================  ==========  ==========
 
@@ -418,13 +442,13 @@ layout and running the tests. The benches below make the figures.
 Bench          Circuit and record                                  Rows
 =============  ==================================================  ===============================
 pole1, pole2   each integrator with bias and clocks, held input    pole errors, 8 mismatch samples
-settle         int1, step at the largest output change, tenfold    settling_error
+settle         int1, largest step, its phase held elevenfold       settling_error
 stability      frozen integration and predict phases, loop probes  four phase margins
 startup        bias with two clocked OTAs, 1 µs supply ramp        bias_startup
 noise          .noise of int1's two phase states at 85 °C          noise_in_band
-mash_dc        whole modulator, 0.2113 V held, 400 cycles          transistor_cancellation
+mash_dc        whole modulator, 0.2113 V held, 96 cycles           transistor_cancellation
 mash_sine      whole modulator, -6 dBFS tone, 1024 cycles          transistor_sndr, power
-model          OTA gain, settling and .noise, then 2^16 samples    sndr, sndr_peak
+model          OTA gain, step runs, .noise, then 2^16 samples      sndr, sndr_peak
 agree          block runs, then stage 1 for 256 cycles             model_agreement
 logic_bench    Icarus self-checking and reset benches              logic_failures, reset unknowns
 logic_flow     stock OpenROAD flow, slow and fast                  routing, four slack rows
@@ -449,13 +473,14 @@ in the README: the crossings of supply, temperature and passives
 select tied off (`make fault_y1_select`) and the SNDR sweep
 (`make sndr_sweep`). The items still open are listed in signoff/pending:
 the 50 mV stack margin that the design review asks is met only at ff_hot
-(39.5 mV at ss_cold), the predictor misses its next result by 2.7 to 4.7 %
-of a step against the review's 1 %, the modulator needs 2.3 s of one
-thread per clock cycle against the review's 1.2 s, and one test of the
-model is a listed miss.
+(39.5 mV at ss_cold), the predictor misses its next result by 1.6 to 2.6 %
+of the step against the review's 1 %, the modulator needs 2.03 s of one
+thread per clock cycle against the review's 1.2 s, two tests of the model
+are listed misses, and the OTA cell, the second core, the bias, the
+latches and the clock generator are not drawn yet.
 
 The plots of this datasheet are generated files. doc/plots.py (`make
 plots`) drew the spectrum, the pole fit and the noise densities from the
-run folder of the CI run of commit 538f489, model/sweep.py (`make
+run folder of the CI run of commit 15145a8, model/sweep.py (`make
 sndr_sweep`, here on that run's model parameters) the SNDR curve, and
 layout/plot_layout.py (`make layout`) the layout.

@@ -51,7 +51,7 @@ also drawn.
 ## 2 Results
 
 Every figure below comes from one `signoff run` of each configuration in
-signoff/, made by `.ci/run` on a clean clone of commit 538f489 (section
+signoff/, made by `.ci/run` on a clean clone of commit 15145a8 (section
 2.7). The first integrator's core is drawn, so pole1 (with its mismatch
 samples), settle, model and agree simulate its extracted netlist,
 capacitance only (section 2.6). The modulator, noise and stability benches
@@ -60,54 +60,67 @@ and every other block is a schematic. Sign-off labels a row "schematic"
 when any cell of its bench is one, so it labels pole1, settle, model and
 agree that way although their core is the extracted one. `make check`
 leaves every figure in build/signoff/nyala/report.json and
-build/signoff/nyala_int1/report.json.
+build/signoff/nyala_int1/report.json. The column "before" gives the figure
+at tt from the CI run of commit 538f489, before the pole fit took each
+swing end against a zero hold, the transistor SNDR a fitted tone and the
+model the netlist's capacitors and gains.
 
-| Row                          | Limit              | tt        | ss_cold   | ff_hot    | Source    |
-|------------------------------|--------------------|-----------|-----------|-----------|-----------|
-| pole_error_int1              | ≤ 2e-4             | 3.18e-5 | 2.09e-5 | 5.12e-5 | extracted |
-| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples at tt | 3.16e-5 to 3.23e-5 | | | extracted |
-| pole_error_int2              | ≤ 2e-4             | 2.57e-5 | 1.21e-5 | 1.96e-5 | schematic |
-| settling_error               | ≤ 0.05 %           | 0.0005 % | 0.0147 % | 0.0005 % | extracted |
-| settling_error_extracted     | ≤ 0.05 %           | 0.0005 % | 0.0147 % | 0.0005 % | extracted, nyala_int1 |
-| phase_margin_dm_int1         | ≥ 60°              | 95.3° | 104.5° | 93.5° | schematic |
-| phase_margin_cm_int1         | ≥ 60°              | 92.0° | 93.6° | 91.5° | schematic |
-| phase_margin_dm_int2         | ≥ 60°              | 91.5° | 99.3° | 88.6° | schematic |
-| phase_margin_cm_int2         | ≥ 60°              | 88.8° | 91.4° | 89.9° | schematic |
-| bias_startup                 | ≤ 10 µs            | 2.06 µs | 2.76 µs | 1.69 µs | schematic |
-| noise_in_band (85 °C)        | ≤ 16 µV rms        | 12.14 µV | 11.56 µV | 12.78 µV | .noise estimate, schematic |
-| transistor_cancellation      | ≤ 0.1              | 0.0041    | 0.0031    | 0.0065    | schematic, combiner RTL |
-| transistor_sndr              | ≥ 78 dB, tt only   | 91.08 dB    |           |           | schematic |
-| power                        | ≤ 0.6 mW, tt only  | 0.195 mW    |           |           | schematic |
-| sndr                         | ≥ 78 dB            | 82.63 dB  | 83.20 dB  | 81.76 dB  | model, extracted core |
-| sndr_peak (stretch)          | ≥ 82 dB            | 86.68 dB  | 86.70 dB  | 85.44 dB  | model, extracted core |
-| model_agreement              | ≤ 1 % of full scale | 0.082 % | 0.286 % | 0.074 % | model against extracted core |
-| logic_failures, logic_reset_unknowns | 0         | 0 and 0    |           |           | RTL in Icarus |
-| logic_route_violations       | 0                  | 0    |           |           | stock flow |
-| setup slack, slow and fast   | ≥ 0 ns             | 387.04 ns slow, 387.47 ns fast    |           |           | stock flow, 5 % derate |
-| hold slack, slow and fast    | ≥ 0 ns             | 0.953 ns slow, 0.108 ns fast     |           |           | stock flow, 5 % derate |
+| Row                          | Limit              | tt        | ss_cold   | ff_hot    | before (tt) | Source    |
+|------------------------------|--------------------|-----------|-----------|-----------|-------------|-----------|
+| pole_error_int1              | ≤ 2e-4             | 3.15e-5 | 2.35e-5 | 4.61e-5 | 3.18e-5 | extracted |
+| pole_error_int1_mismatch     | ≤ 2e-4, 8 samples at tt | 3.15e-5 to 3.29e-5 | | | 3.16e-5 to 3.23e-5 | extracted |
+| pole_error_int2              | ≤ 2e-4             | 2.64e-5 | 1.20e-5 | 2.05e-5 | 2.57e-5 | schematic |
+| settling_error               | ≤ 0.05 %           | 0.0002 % | 0.0120 % | 0.0019 % | 0.0005 % | extracted |
+| settling_error_extracted     | ≤ 0.05 %           | 0.0002 % | 0.0120 % | 0.0019 % | 0.0005 % | extracted, nyala_int1 |
+| phase_margin_dm_int1         | ≥ 60°              | 95.3° | 104.4° | 93.5° | 95.3° | schematic |
+| phase_margin_cm_int1         | ≥ 60°              | 92.0° | 93.6° | 91.5° | 92.0° | schematic |
+| phase_margin_dm_int2         | ≥ 60°              | 91.5° | 99.3° | 88.6° | 91.5° | schematic |
+| phase_margin_cm_int2         | ≥ 60°              | 88.8° | 91.4° | 89.9° | 88.8° | schematic |
+| bias_startup                 | ≤ 10 µs            | 2.06 µs | 2.76 µs | 1.69 µs | 2.06 µs | schematic |
+| noise_in_band (85 °C)        | ≤ 16 µV rms        | 12.14 µV | 11.56 µV | 12.78 µV | 12.14 µV | .noise estimate, schematic |
+| transistor_cancellation      | ≤ 0.1              | 0.0046 | 0.0039 | 0.0056 | 0.0041 | schematic, combiner RTL |
+| transistor_sndr              | ≥ 78 dB, tt only   | 90.81 dB |           |           | 91.08 dB | schematic |
+| power                        | ≤ 0.6 mW, tt only  | 0.195 mW |           |           | 0.195 mW | schematic |
+| sndr                         | ≥ 78 dB            | 82.61 dB | 83.40 dB | 82.02 dB | 82.63 dB | model, extracted core |
+| sndr_peak (stretch)          | ≥ 82 dB            | 86.71 dB | 86.95 dB | 85.99 dB | 86.68 dB | model, extracted core |
+| model_agreement              | ≤ 1 % of full scale | 0.156 % | 0.303 % | 0.160 % | 0.082 % | model against extracted core |
+| logic_failures, logic_reset_unknowns | 0         | 0 and 0 |           |           | 0 and 0 | RTL in Icarus |
+| logic_route_violations       | 0                  | 0 |           |           | 0 | stock flow |
+| setup slack, slow and fast   | ≥ 0 ns             | 387.038 ns slow, 387.472 ns fast |           |           | 387.04 and 387.47 ns | stock flow, 5 % derate |
+| hold slack, slow and fast    | ≥ 0 ns             | 0.737 ns slow, 0.108 ns fast |           |           | 0.953 and 0.108 ns | stock flow, 5 % derate |
 
-Every row of the specification is met at every corner. Both configurations end in SIGNOFF PASS. The
-drawn core also passes DRC and LVS in its own configuration
-(signoff/nyala_int1.toml). The four planted faults were caught: the
-start-up devices tied off (bias_startup), the cascode-bias diode on the
-wrong line (sndr), the unit capacitor moved in the layout (LVS) and the
+Every row of the specification is met at every corner, and both
+configurations end in SIGNOFF PASS. The drawn core also passes DRC and LVS
+in its own configuration (signoff/nyala_int1.toml). The four planted
+faults were caught: the start-up devices tied off (bias_startup), the
+cascode-bias diode on the wrong line (sndr, which fell to about 47 to 69 dB
+in the model), the unit capacitor moved in the layout (LVS) and the
 combiner that delays y2 twice (logic_failures).
 
-The benches print more figures that no row judges. The output common
-mode lies within 10 mV of vcm (0.540 to 0.552 V in pole1 and settle). The smallest
-Vds − Vdsat of an output stack device at pole1's holds is 47.2, 39.5 and 50.1 mV
-(tt, ss_cold, ff_hot) and at pole2's 49.2, 41.3 and 69.6 mV, against the 50 mV that
-the design review asks (listed as stack_headroom). pole1's prediction at
-the end of phase 1 misses the next result by 2.7 to 4.7 % of a 50 mV step
-(listed as predictor_check). In mash_dc (held 0.2113 V input, 400 cycles
-after 20 of warm-up) stage 1's mean output differed from the input by
--0.62 % at every corner (the 400-cycle mean resolves 0.6 %), the bit that
-int1's DAC used differed from the recorded y1 in no cycle, and the
-combiner RTL's codes equalled the model's combiner on the recorded bits in
-every cycle. The chunks of mash_dc were rerun 1, 0 and 3 times (tt,
-ss_cold, ff_hot), those of mash_sine twice, those of agree
-never. In mash_sine int1 peaked at 0.249 V and int2 at 0.163 V
-differential. The rows and review items still open stand in
+Each pole bench holds the integrator at zero output until the output
+common mode has settled, then at each swing end, and fits each end against
+the zero hold's offset. pole_error is the larger |ε| of the two ends, and
+the post fails when either end's standard error exceeds 2e-5. The ends
+read 3.15e-5 and 3.13e-5, 2.33e-5 and 2.35e-5, 4.54e-5 and 4.61e-5 in pole1 (high and low, tt, ss_cold, ff_hot) with
+standard errors of at most 9.6e-7, and 2.64e-5 and 2.62e-5, 1.19e-5 and 1.20e-5, 2.04e-5 and 2.05e-5 in pole2, whose
+holds now sit at ±0.170 V.
+
+The benches print more figures that no row judges. The output common mode
+lies within 10 mV of vcm (0.541 to 0.553 V in pole1 and settle). The smallest
+Vds − Vdsat of an output stack device at pole1's swing ends is 47.3, 39.5, 50.9 mV
+(tt, ss_cold, ff_hot) and at pole2's 49.8, 41.8, 70.3 mV, against the 50 mV that the
+design review asks (listed as stack_headroom). pole1's prediction at the
+end of phase 1 misses the next result by 1.6 to 2.6 % of the step on its ramp
+cycles (listed as predictor_check). In mash_dc (held 0.2113 V input, 96
+cycles after 20 of warm-up) the bit that int1's DAC used differed from the
+recorded y1 in no cycle, and the combiner RTL's codes equalled the model's
+combiner on the recorded bits in every cycle. Stage 1's mean output
+differed from the input by -1.404 %, which the 96-cycle mean resolves only
+to about 5 %. The chunks of mash_dc were rerun 0, 0, 1 times (tt,
+ss_cold, ff_hot), those of mash_sine never, those of agree
+0, 4, 0 times (tt, ss_cold, ff_hot). In mash_sine int1 peaked at 0.249 V and int2 at 0.164 V
+differential, and the fitted tone left a second harmonic of -89.8 dBc and
+a third of -95.2 dBc. The rows and review items still open stand in
 signoff/pending with their figures, and CI prints that list after every
 run.
 
@@ -117,34 +130,52 @@ The model (model/mash.py) runs the 1-1 MASH's difference equations with
 each integrator's pole error, gain error and settling error, adds the
 input-referred noise as a seeded white sequence, and forms the combiner's
 code. The model bench (benches/model_sndr.py) takes its parameters at each
-corner from three block runs through sign-off's header and netlist: the
-OTA's gain over its differential output swing from a .dc sweep with DC
-servos (benches/ota_gain.sp), the first integrator's settling error from
-the settle deck, and the in-band noise from the noise deck at the corner's
-own temperature. The charge equations of the predictive CDS integrator
-(model/cds.py) turn the gain into the pole and gain errors at each output
-level. It then runs 2^16 samples of a 1 kHz tone at -6 and -2 dBFS.
+corner from block runs through sign-off's header and netlist: the OTA's
+gain over its differential output swing from a .dc sweep with DC servos
+(benches/ota_gain.sp), the first integrator's settling error and its gain
+on held-input segments from the settle deck, the second integrator's gain
+on its V1 and y2 paths from a step run of its own (benches/settle2.sp), and
+the in-band noise from the noise deck at the corner's own temperature. It
+reads both integrators' capacitors from the netlist that it simulates, so
+that the E1 path's error follows the capacitor ratios and both gains, and
+passes that error to the modulator. The charge equations of the predictive
+CDS integrator (model/cds.py) turn the OTA's gain into the pole errors at
+each output level. The bench then runs 2^16 samples of a 1 kHz tone at -6
+and -2 dBFS, and reads SNDR with the same fitted-tone function as
+mash_sine.
 
 | Figure (model bench)          | tt        | ss_cold   | ff_hot    |
 |-------------------------------|-----------|-----------|-----------|
 | OTA gain, least over ±0.35 V  | 51.16 dB  | 52.09 dB  | 49.19 dB  |
-| ε of int1 from the charge equations, worst level | 3.9e-6 | 3.1e-6 | 6.1e-6 |
-| settling error from the settle deck | 4.6e-6 | 1.5e-4 | 4.7e-6 |
+| ε of int1 from the charge equations, worst level | 3.9e-6 | 3.1e-6 | 6.2e-6 |
+| ε of int2 from the charge equations, worst level | 1.16e-5 | 9.2e-6 | 1.88e-5 |
+| gain error of int1, held segments of the settle deck | 2.63e-3 | 2.39e-3 | 2.89e-3 |
+| gain error of int2, V1 path and y2 path | -4.4e-4, -4.0e-3 | -2.1e-4, -3.3e-3 | -4.5e-4, -5.3e-3 |
+| E1 path error                 | 2.65e-3   | 2.25e-3   | 3.88e-3   |
+| settling error from the settle deck | 2.4e-6 | 1.2e-4 | 1.9e-5 |
 | in-band noise at the corner's temperature | 11.07 µV | 10.04 µV | 12.78 µV |
-| SNDR at -6 dBFS / -2 dBFS      | 82.63 / 86.68 dB     | 83.20 / 86.70 dB     | 81.76 / 85.44 dB     |
+| SNDR at -6 dBFS / -2 dBFS      | 82.61 / 86.71 dB | 83.40 / 86.95 dB | 82.02 / 85.99 dB |
 
 The ideal modulator gives 89.24 dB at -6 dBFS in the same record, so the
-noise costs 6.0 to 7.5 dB and the integrators' errors almost nothing.
-The charge equations give int1 a pole error about ten times smaller than
-pole1 fits on the transistors (3.2e-5 at tt), because they see the OTA
-only as a gain and leave out the switches' charge injection. Both lie far
-below the 7e-4 or so at which the leak would reach the noise floor.
+noise costs 5.8 to 7.2 dB and the integrators' errors almost nothing. The
+E1 path errors lie near what transistor_cancellation reads, because both
+come from the same gains. The charge equations give int1 a pole error
+about ten times smaller than pole1 fits on the transistors (3.2e-5 at tt),
+because they see the OTA only as a gain and leave out the switches' charge
+injection. Both lie far below the 7e-4 or so at which the leak would reach
+the noise floor.
+
+With int2's Cv 8 % low in the netlist, the model's E1 path error becomes
+-0.077 and its SNDR 78.7 to 78.9 dB at the three corners. That is 4 dB
+below the designed netlist, but above the 78 dB that the model's test
+asks, so the test stays in as a listed miss
+(model_test_cv_low_fails_sndr in signoff/pending).
 
 The agree bench (benches/agree.py) simulates stage 1 on the extracted core
 for 256 cycles of the -6 dBFS tone, replays the model's stage 1 with that
 corner's block-run parameters on the transistors' own decisions and input,
 and compares V1 cycle by cycle. Pairing each V1 with the previous cycle's
-decision gives about 47 % of full scale instead, which shows that the
+decision gives about 46 % of full scale instead, which shows that the
 alignment is right.
 
 ### 2.2 Combiner
@@ -170,57 +201,81 @@ ngspice stops a long transient of the whole modulator near a clock edge,
 after 1 to 160 cycles, on a NaN that PSP103 returns in a Newton iteration
 (design notes, 2.4). mash_dc, mash_sine and agree therefore simulate their
 records in chunks of 16 cycles, each started from the previous chunk's
-final node voltages through .ic. A chunk that stops is rerun with a smaller
-maximum step, then split a cycle before the stop, and last run with
-tighter tolerances. `make chunk_check` compares 64 cycles at tt run whole
-and as two chunks. Its run of commit 6cc8135 gave the same bits and V1
-samples within 0.7 µV.
+final node voltages through .ic. After every chunk the bench checks that
+every node of the netlist it simulates, the extracted core's unlabelled
+nets included, has a value in the next chunk's .ic, and fails otherwise.
+A chunk that stops is rerun with a smaller maximum step, then split a cycle
+before the stop, and last run with tighter tolerances. `make chunk_check`
+compares 64 cycles at tt run whole and as two chunks. Its run of commit
+6cc8135 gave the same bits and V1 samples within 0.7 µV.
 
-The modulator benches run with reltol 2e-4, trtol 50 and chgtol 3e-15 and a
-40 ns maximum step. The small chgtol is needed by the comparators, which
-otherwise decided inputs of 10 mV the wrong way (design notes, 2.8).
-`make reltol_check` runs 256 cycles of the -6 dBFS tone at tt with these
-settings and with a reference at reltol 2e-5, trtol 7, chgtol 3e-16 and a
-10 ns maximum step. Its run on the working tree between commits 3d5b50e and a1a7214, whose
-circuits and modulator benches equal those of 538f489, found no
-differing bit or code in the 256 record cycles, V1 within 0.0159 % of full
-scale (0.0078 % rms), and the same e1_leak (0.0055) in both. 256 cycles put
-a single frequency bin in the band, so the specification's SNDR was not
-compared there, but with identical codes it cannot differ. The bench
-settings took 2.6 s of CPU per cycle and the reference 12.4 s. A record of
-two tone periods would take about 90 minutes of one thread, so mash_sine
-records one tone period of 1024 cycles, with the tone in bin 1 and the
-noise read in bins 3 and 4 (design notes, 2.9). The pole benches integrate
-with trap, which at tt stayed within 0.4 % of gear with tenfold reltol
-(design notes, 2.12).
+The modulator benches run with reltol 2e-4, trtol 50, chgtol 3e-15 and KLU,
+with a first maximum step of 100 ns. The small chgtol and trtol are needed
+by the comparators, which otherwise decided inputs of several mV the wrong
+way (design notes, 2.8 and 5.7). `make reltol_check` runs 256 cycles of the
+-6 dBFS tone at tt with these settings and with a reference at reltol
+2e-5, trtol 7, chgtol 3e-16 and a 10 ns maximum step. Its run on commit
+75d3569, whose circuits and chunk settings equal those of 15145a8, found no
+differing bit or code in the 256 record cycles, V1 within 0.0168 % of full
+scale, and the same e1_leak (0.0055) in both. The bench settings took
+2.03 s of CPU per cycle and the reference 11.1 s. mash_sine records one
+tone period of 1024 cycles with the tone in bin 1. It fits DC and the
+first three harmonics at the known frequency under a Tukey weight,
+subtracts DC and the tone, and reads bins 1 to 4 of the residual under a
+periodic Hann window as noise and distortion (design notes, 5.4). On the
+equation model without noise, the 1024-cycle record of the ideal
+modulator reads 85.6, 81.4, 89.4, 87.2 and 93.3 dB at input offsets of 0,
++1, -1, +5 and -5 mV, because the 1-bit second stage is tonal and the
+record holds a few noise bins (model.sweep.offset_spread on commit
+b921864), so the transistor figure carries a spread of several dB.
+
+The pole benches integrate with trap at reltol 1e-3 (chgtol 1e-16 in pole1,
+1e-18 in pole2). Against the same decks at reltol 1e-4 and chgtol 1e-18,
+each end of pole1 moved by at most 1.1e-6 and each end of pole2 by at
+most 4.7e-7 at tt, ss_cold and ff_hot, against a tenth of the margin to
+2e-4 (1.5e-5 or more). The settle bench runs at chgtol 1e-15 with a 10 ns
+maximum step, and a reference at reltol 1e-5, chgtol 1e-18 and 2 ns read
+0.0001 % against its 0.0002 % at tt (design notes, 5.6).
 
 ### 2.4 Simulation cost
 
-The modulator needs about 2.3 s of one thread per clock cycle at tt, with
-about 230 accepted time points per cycle (a 40-cycle standalone run of
-commit fd443a0). The run times below are each run's own wall time in the
-CI run of section 2.7, from the first to the last file that it wrote,
+The modulator needs 2.03 s of one thread per clock cycle at tt, with about
+217 accepted time points per cycle (a 48-cycle standalone run of commit
+75d3569). Three attempts to make it faster changed its decisions (design
+notes, 5.7), so mash_sine stays over its budget and modulator_speed stands
+in signoff/pending. The run times below are each run's own wall time in
+the CI run of section 2.7, from the first to the last file that it wrote,
 while up to eight runs shared the machine. Each run uses one ngspice
-thread, so this is close to its CPU time.
+thread, so this is close to its CPU time. The budget is the table of the
+architecture's verification section, whose lines also hold what the drawn
+second core, the bias and the two modes will add.
 
-| Bench       | Runs                         | Minutes per run | Minutes in all |
-|-------------|------------------------------|-----------------|----------------|
-| mash_sine   | tt                           | 48.7            | 48.7           |
-| mash_dc     | tt, ss_cold, ff_hot          | 20.0 to 23.7    | 64.7           |
-| agree       | tt, ss_cold, ff_hot          | 12.2 to 12.5    | 37.0           |
-| model       | tt, ss_cold, ff_hot          | 6.4 to 6.9      | 19.8           |
-| pole1       | three corners and 8 samples  | 7.1 to 7.9      | 81.3           |
-| pole2       | three corners                | 7.1 to 7.5      | 22.0           |
-| settle      | three corners                | 4.6 to 5.6      | 15.5           |
-| stability   | three corners                | 3.4 to 5.4      | 12.5           |
-| noise       | three corners at 85 °C       | 1.1 to 1.3      | 3.7            |
-| startup     | three corners                | under 0.1       | 0.3            |
-| logic_flow  | once                         | about 1.5       | 1.5            |
-| logic_bench | once                         | under 0.1       | under 0.1      |
+| Bench       | Runs                         | Minutes per run | Minutes in all | Budget in all | In the CI run of 538f489 |
+|-------------|------------------------------|-----------------|----------------|---------------|--------|
+| mash_sine   | tt                           | 39.4            | 39.4           | 20            | 48.7 |
+| mash_dc     | tt, ss_cold, ff_hot          | 4.8 to 5.6      | 15.3           | 18            | 64.7 |
+| agree       | tt, ss_cold, ff_hot          | 7.4 to 9.7      | 24.5           | 15            | 37.0 |
+| model       | tt, ss_cold, ff_hot          | 2.2 to 2.3      | 6.7            | 9, both modes | 19.8 |
+| pole1       | three corners and 8 samples  | 0.9 to 1.4      | 12.5           | 16.5          | 81.3 |
+| pole2       | three corners                | 0.9 to 1.0      | 2.8            | 9, with the second core's | 22.0 |
+| settle      | three corners                | 0.7 to 0.8      | 2.2            | 6, with nyala_int1's and the ECG mode's | 15.5 |
+| settle      | three corners, nyala_int1    | 1.0             | 3.0            |               | not listed |
+| stability   | three corners                | 1.7 to 1.8      | 5.4            | 9, both modes | 12.5 |
+| noise       | three corners at 85 °C       | 0.9 to 1.0      | 2.8            | 4.5, both modes | 3.7 |
+| startup     | three corners                | 0.1             | 0.2            | 6, with the bias's and both modes | 0.3 |
+| logic_flow  | once                         | 1.1             | 1.1            | 5, with logic_bench | 1.5 |
+| logic_bench | once                         | under 0.1       | under 0.1      |               | under 0.1 |
+| planted faults | cascode slip at three corners, start-up, combiner | 4.1, 0.1, under 0.1 | 4.2 in wall time, about 6.5 of CPU | 12 | about 10 |
 
-agree spends about 4.5 of its minutes on the block runs that the model
-bench also makes, because benches share no results, and about 7.5 on 274
-clock periods of stage 1 (1.6 s of one thread per period).
+The runs add up to about 116 minutes and the planted faults to about 6.5
+CPU minutes, three model runs of about 2.2 minutes each. logic_flow runs
+the stock flow on several threads, so its 1.1 minutes of wall time cost
+more CPU (4.6 minutes in a standalone run). The build, the layout and
+the tests add about 3. agree spends about 0.6 of its minutes on its block
+runs and the rest on 266 clock periods of stage 1 at about 1.35 s of one
+thread each, and its ss_cold run reran four chunks. mash_sine alone is
+over its budget by about 19 minutes and agree by about 9, and everything
+else is inside its share.
 
 ### 2.5 Crossings
 
@@ -264,23 +319,26 @@ spacing rules on the GDS in `make check` and found no violation.
 
 ### 2.7 CI time
 
-The clean-clone `.ci/run` of commit 538f489, with an empty HOME, took
-78 min 15 s of wall time on 8 cores and 296.8 min of user CPU time, 459
-tests passed and one listed miss failed as expected (section 3 of the
-design review, MR-5). signoff/nyala.toml ended in SIGNOFF PASS after 64
-minutes of benches and 10 minutes of planted faults, and
-signoff/nyala_int1.toml in SIGNOFF PASS as well. mash_sine, the longest
-bench, sets the wall time once the others have been spread over the
-cores. On 2 cores the whole run would need about 150 minutes, beyond CI's
-two hours, so the modulator benches must become cheaper before the project
-moves to a smaller machine (design review, LR-9, listed as
-modulator_speed). Commits after 538f489 change the documents and the
-plots, close the pending list's reltol_check row (section 2.3) and update
-its other reasons, add the Makefile's outside-CI target reltol_check and
-change one print format of benches/reltol_check.py. On a clean clone of
-the last of them, `make netlists test` passed (459 tests, one listed
-miss), and `signoff validate` and `signoff lock` passed. The full run was
-not repeated there.
+The clean-clone `.ci/run` of commit 15145a8, with an empty HOME, took
+47.7 minutes of wall time on 8 cores and 122.7 minutes of CPU time
+(user and system). 551 tests passed and the two listed misses failed as
+expected (model_test_e2_closed_form and model_test_cv_low_fails_sndr in
+signoff/pending). The two configurations ran side by side.
+signoff/nyala.toml ended in SIGNOFF PASS, with its planted faults taking
+4.1 minutes after the benches, and signoff/nyala_int1.toml in
+SIGNOFF PASS. mash_sine, the longest run at 39.4 minutes, sets the
+wall time, because every other bench finishes well before it. On 2 cores
+the same run would need about 65 minutes, its CPU time spread over
+two cores, which lies inside CI's 120 minutes. It is still over the 110
+CPU minutes that the architecture's budget sets for today's benches, and
+mash_sine is over the 20 minutes allowed for the longest run, so
+modulator_speed stays in signoff/pending and the drawn second core and the
+modes wait for it. Two earlier clean-clone runs of this work were not
+green. The run of commit deef3bc showed the stability bench failing at tt
+and was stopped (design notes, 5.10), and the run of commit 1e39255 met
+every row but missed the cascode-bias fault at ff_hot (design notes, 5.11).
+Commits after 15145a8 change the documents, the plots and the pending
+list only.
 
 ## 3 Use
 
