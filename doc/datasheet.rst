@@ -287,13 +287,15 @@ error must stay below 2e-5. The figure below shows the fit of pole1.
 .. image:: pole_fit.png
    :width: 640
 
-The fit above (extracted core, tt) holds the output at +0.301 and
--0.301 V differential and reads 3.15e-5. pole2 holds int2 at ±0.170 V.
-The ends read 3.15e-5 and 3.13e-5, 2.33e-5 and 2.35e-5, 4.54e-5 and 4.61e-5 in pole1 (high and low at tt, ss_cold and
-ff_hot) and 2.64e-5 and 2.62e-5, 1.19e-5 and 1.20e-5, 2.04e-5 and 2.05e-5 in pole2. Each pole bench also prints every
-output-stack device's Vds − Vdsat at each swing end. The smallest margin
-is 47.3, 39.5, 50.9 mV in pole1 (tt, ss_cold, ff_hot) and
-49.8, 41.8, 70.3 mV in pole2, so every device stays saturated at the swing's ends.
+The fit above (extracted core, tt) holds the output at +0.301 and -0.301 V
+differential and reads 3.15e-5. pole2 holds int2 at ±0.170 V. The ends
+read 3.15e-5 and 3.13e-5, 2.33e-5 and 2.35e-5, 4.54e-5 and 4.61e-5 in
+pole1 (high and low at tt, ss_cold and ff_hot) and 2.64e-5 and 2.62e-5,
+1.19e-5 and 1.20e-5, 2.04e-5 and 2.05e-5 in pole2. Each pole bench also
+prints every output-stack device's Vds − Vdsat at each swing end. The
+smallest margin is 47.3, 39.5, 50.9 mV in pole1 (tt, ss_cold, ff_hot) and
+49.8, 41.8, 70.3 mV in pole2, so every device stays saturated at the
+swing's ends.
 
 The model derives ε from the OTA's gain through the charge equations of
 the phase table (model/cds.py), with the OTA as an ideal gain and the
@@ -306,8 +308,8 @@ the charge equations leave out the switches and the capacitors' own
 ratios. The settle deck holds int1's input for two segments of three
 cycles, and benches/settle2.sp does the same for int2's V1 and y2 paths,
 and each gain is read from a segment's middle cycle. The table gives the
-OTA's gain, what the charge equations make of it and the gains of the
-step runs (model bench of the CI run named in section 5). The gain is the least
+OTA's gain, what the charge equations make of it and the gains of the step
+runs (model bench of the CI run named in section 5). The gain is the least
 over a differential output of ±0.35 V, and it changes by less than 0.3 dB
 over that swing.
 

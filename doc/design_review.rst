@@ -52,7 +52,8 @@ yet" means exactly that.
        forces a y1 pattern into int2 and fits its step to the designed
        pairing and to the pairing one cycle off.
      - ``make alt_y1`` at tt on commit 1c360e7 (outside CI): residual
-       0.19 mV rms for the designed pairing and 59.6 mV for the other one. v2_peak_v in the README.
+       0.19 mV rms for the designed pairing and 59.6 mV for the other
+       one. v2_peak_v in the README.
    * - DR-4
      - A held input of Vref/2 hides a dead second stage.
      - high
@@ -156,7 +157,8 @@ yet" means exactly that.
        mash_dc replays the recorded clk, y1 and y2 through the RTL and
        forms transistor_cancellation from its codes.
      - mash_dc at every corner (CI), tests/test_mash_dc.py.
-     - CI run of commit 538f489: e1_leak 0.0041, 0.0031 and 0.0065 (tt, ss_cold, ff_hot) from the RTL's codes,
+     - CI run of commit 538f489: e1_leak 0.0041, 0.0031 and 0.0065 (tt,
+       ss_cold, ff_hot) from the RTL's codes,
        which equal the model's combiner in every cycle (design notes, 4.4
        to 4.6).
 
@@ -329,7 +331,8 @@ were built and run, and are kept here in the same form.
        of its end (design notes, 4.6).
      - tests/test_mash_dc.py ends a record between a fall and the next
        phase 2.
-     - CI run of commit 538f489: 0.0041, 0.0031 and 0.0065 (tt, ss_cold, ff_hot), no differing code.
+     - CI run of commit 538f489: 0.0041, 0.0031 and 0.0065 (tt, ss_cold,
+       ff_hot), no differing code.
    * - MR-3
      - The model has no input offset, while the extracted stage 1 fits an
        offset of -74 to -102 uV, which the open-loop replay of agree
@@ -393,7 +396,10 @@ known answer. The table keeps those findings in the same form.
        that moves between the holds, sign, factor of two, a record too
        short for the standard error, garbled input). pole1 and pole2 print
        both ends at every corner and sample (CI).
-     - CI run of commit 15145a8: pole1 3.15e-5, 2.35e-5 and 4.61e-5 (tt, ss_cold, ff_hot), the eight samples 3.15e-5 to 3.29e-5, pole2 2.64e-5, 1.20e-5 and 2.05e-5, each the worse end, standard errors at most 9.6e-7; met.
+     - CI run of commit 15145a8: pole1 3.15e-5, 2.35e-5 and 4.61e-5 (tt,
+       ss_cold, ff_hot), the eight samples 3.15e-5 to 3.29e-5, pole2
+       2.64e-5, 1.20e-5 and 2.05e-5, each the worse end, standard errors
+       at most 9.6e-7; met.
    * - TR-2
      - The transistor SNDR counted bins 0 to 2 as signal, so a -75 dBc
        second harmonic passed as signal, and read its noise in two bins.
@@ -405,7 +411,9 @@ known answer. The table keeps those findings in the same form.
      - tests/test_measure.py (a -75 dBc second harmonic on an ideal record
        reads at most 77 dB, a short or garbled record fails),
        tests/test_offset_spread.py, mash_sine in CI.
-     - CI run of commit 15145a8: transistor_sndr 90.81 dB, hd2 -89.8 dBc, hd3 -95.2 dBc; met. The offset spread of the ideal record is in the datasheet, section 5.
+     - CI run of commit 15145a8: transistor_sndr 90.81 dB, hd2 -89.8
+       dBc, hd3 -95.2 dBc; met. The offset spread of the ideal record is
+       in the datasheet, section 5.
    * - TR-3
      - The model typed the capacitors as constants and took no stage-2
        gain error, so int2's Cv 8 % low still read 82.6 dB.
@@ -417,7 +425,11 @@ known answer. The table keeps those findings in the same form.
        (design notes, 5.5).
      - tests/test_model_capacitors.py. Its Cv 8 % low case is a listed
        miss (model_test_cv_low_fails_sndr in signoff/pending).
-     - CI run of commit 15145a8: model E1 path error 2.65e-3, 2.25e-3 and 3.88e-3 (tt, ss_cold, ff_hot), int1 gain error 2.63e-3 at tt against agree's fitted 2.37e-3. Cv 8 % low reads 78.7 to 78.9 dB, not below 78 dB, so that case is a listed miss.
+     - CI run of commit 15145a8: model E1 path error 2.65e-3, 2.25e-3
+       and 3.88e-3 (tt, ss_cold, ff_hot), int1 gain error 2.63e-3 at tt
+       against agree's fitted 2.37e-3. With the block runs' gains of
+       commit 3e17c85, Cv 8 % low reads 78.7 to 78.9 dB at the three
+       corners, not below 78 dB, so that case is a listed miss.
    * - TR-4
      - CI took 297 CPU minutes, 78 minutes on 8 cores and about 150 on 2.
      - high
@@ -429,7 +441,11 @@ known answer. The table keeps those findings in the same form.
      - Each bench's CPU minutes in the README from the CI run, and the
        tenfold-reltol comparisons of the pole benches, the settle bench and
        the modulator (``make reltol_check``).
-     - CI run of commit 15145a8: 122.7 CPU minutes, 47.7 minutes on 8 cores, longest run mash_sine 39.4 minutes. Not met: the 110 minutes and the 20-minute longest run are missed by mash_sine's 1024-cycle record, listed as modulator_speed with three attempts (design notes, 5.7).
+     - CI run of commit 15145a8: 122.7 CPU minutes, 47.7 minutes on 8
+       cores, longest run mash_sine 39.4 minutes. Not met: the 110
+       minutes and the 20-minute longest run are missed by mash_sine's
+       1024-cycle record, listed as modulator_speed with three attempts
+       (design notes, 5.7).
    * - TR-5
      - The first core's layout script is a placer and a channel router, and
        Cf2 and Cs2 lie outside the common centroid.
@@ -454,7 +470,8 @@ known answer. The table keeps those findings in the same form.
      - latch_timing on commit f91fb36 (outside CI), and the flow's hold
        slack at the new delay (CI).
      - Fastest latch 1.44 ns (y1) and 1.46 ns (y2) at ff, 1.32 V, 0 °C,
-       slowest 3.53 ns at ss, 1.08 V, 85 °C. Hold slack at slow and fast 0.737 and 0.108 ns in the CI run of commit 15145a8.
+       slowest 3.53 ns at ss, 1.08 V, 85 °C. Hold slack at slow and fast
+       0.737 and 0.108 ns in the CI run of commit 15145a8.
    * - TR-8
      - A failed configuration hid the next one's verdict.
      - low
@@ -462,7 +479,8 @@ known answer. The table keeps those findings in the same form.
        log and fails at the end if any failed.
      - A dry run of the target with a stand-in signoff that fails one
        configuration printed both verdicts and exited non-zero.
-     - CI run of commit 15145a8: both verdicts printed, SIGNOFF PASS for signoff/nyala.toml and signoff/nyala_int1.toml.
+     - CI run of commit 15145a8: both verdicts printed, SIGNOFF PASS for
+       signoff/nyala.toml and signoff/nyala_int1.toml.
    * - TR-9
      - The start-up pull-up draws about 3 µA and int2's wire loads are
        lighter than int1's extraction.
@@ -481,7 +499,8 @@ known answer. The table keeps those findings in the same form.
      - latch_timing on commit f91fb36, pole2 in CI,
        tests/test_mash_chunks.py.
      - Gap from p1d falling to p2 rising 2.6, 4.2 and 2.0 ns (tt, ss_cold,
-       ff_hot). pole2's holds at +0.170 and -0.170 V at tt in the CI run of commit 15145a8; no waveform file is committed.
+       ff_hot). pole2's holds at +0.170 and -0.170 V at tt in the CI run
+       of commit 15145a8; no waveform file is committed.
    * - TR-11
      - The chunk restart check ran on the schematic only.
      - low
@@ -489,7 +508,8 @@ known answer. The table keeps those findings in the same form.
        the netlist it simulates has a restart value, and fails otherwise.
      - tests/test_chunk_state_nodes.py, with the extracted core and a
        renamed unlabelled net.
-     - tests pass in the CI run of commit 15145a8, and every modulator bench there restarted its chunks with every node saved.
+     - tests pass in the CI run of commit 15145a8, and every modulator
+       bench there restarted its chunks with every node saved.
 
 5 Findings on the plan beyond the specification
 -----------------------------------------------
@@ -517,7 +537,9 @@ built, and each stands in signoff/pending until then.
        minutes in all and 20 for the longest run, and 110 for today's
        benches before the later work starts.
      - Each bench's CPU minutes in the README from the CI run.
-     - CI run of commit 15145a8: 122.7 CPU minutes against the 110 for today's benches, so the drawn second core and the modes wait (modulator_speed in signoff/pending).
+     - CI run of commit 15145a8: 122.7 CPU minutes against the 110 for
+       today's benches, so the drawn second core and the modes wait
+       (modulator_speed in signoff/pending).
    * - BR-2
      - A power-down that pulls gates to the rails leaks about 1 µA at
        ff_hot.

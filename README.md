@@ -97,32 +97,33 @@ cascode-bias diode on the wrong line (sndr, which fell to about 47 to 69 dB
 in the model), the unit capacitor moved in the layout (LVS) and the
 combiner that delays y2 twice (logic_failures).
 
-Each pole bench holds the integrator at zero output until the output
-common mode has settled, then at each swing end, and fits each end against
-the zero hold's offset. pole_error is the larger |ε| of the two ends, and
-the post fails when either end's standard error exceeds 2e-5. The ends
-read 3.15e-5 and 3.13e-5, 2.33e-5 and 2.35e-5, 4.54e-5 and 4.61e-5 in pole1 (high and low, tt, ss_cold, ff_hot) with
-standard errors of at most 9.6e-7, and 2.64e-5 and 2.62e-5, 1.19e-5 and 1.20e-5, 2.04e-5 and 2.05e-5 in pole2, whose
-holds now sit at ±0.170 V.
+Each pole bench holds the integrator at zero output until the output common
+mode has settled, then at each swing end, and fits each end against the zero
+hold's offset. pole_error is the larger |ε| of the two ends, and the post
+fails when either end's standard error exceeds 2e-5. The ends read 3.15e-5
+and 3.13e-5, 2.33e-5 and 2.35e-5, 4.54e-5 and 4.61e-5 in pole1 (high and
+low, tt, ss_cold, ff_hot) with standard errors of at most 9.6e-7, and
+2.64e-5 and 2.62e-5, 1.19e-5 and 1.20e-5, 2.04e-5 and 2.05e-5 in pole2,
+whose holds now sit at ±0.170 V.
 
 The benches print more figures that no row judges. The output common mode
-lies within 10 mV of vcm (0.541 to 0.553 V in pole1 and settle). The smallest
-Vds − Vdsat of an output stack device at pole1's swing ends is 47.3, 39.5, 50.9 mV
-(tt, ss_cold, ff_hot) and at pole2's 49.8, 41.8, 70.3 mV, against the 50 mV that the
-design review asks (listed as stack_headroom). pole1's prediction at the
-end of phase 1 misses the next result by 1.6 to 2.6 % of the step on its ramp
-cycles (listed as predictor_check). In mash_dc (held 0.2113 V input, 96
-cycles after 20 of warm-up) the bit that int1's DAC used differed from the
-recorded y1 in no cycle, and the combiner RTL's codes equalled the model's
-combiner on the recorded bits in every cycle. Stage 1's mean output
-differed from the input by -1.404 %, which the 96-cycle mean resolves only
-to about 5 %. The chunks of mash_dc were rerun 0, 0, 1 times (tt,
-ss_cold, ff_hot), those of mash_sine never, those of agree
-0, 4, 0 times (tt, ss_cold, ff_hot). In mash_sine int1 peaked at 0.249 V and int2 at 0.164 V
-differential, and the fitted tone left a second harmonic of -89.8 dBc and
-a third of -95.2 dBc. The rows and review items still open stand in
-signoff/pending with their figures, and CI prints that list after every
-run.
+lies within 10 mV of vcm (0.541 to 0.553 V in pole1 and settle). The
+smallest Vds − Vdsat of an output stack device at pole1's swing ends is
+47.3, 39.5, 50.9 mV (tt, ss_cold, ff_hot) and at pole2's 49.8, 41.8, 70.3
+mV, against the 50 mV that the design review asks (listed as
+stack_headroom). pole1's prediction at the end of phase 1 misses the next
+result by 1.6 to 2.6 % of the step on its ramp cycles (listed as
+predictor_check). In mash_dc (held 0.2113 V input, 96 cycles after 20 of
+warm-up) the bit that int1's DAC used differed from the recorded y1 in no
+cycle, and the combiner RTL's codes equalled the model's combiner on the
+recorded bits in every cycle. Stage 1's mean output differed from the input
+by -1.404 %, which the 96-cycle mean resolves only to about 5 %. The chunks
+of mash_dc were rerun 0, 0, 1 times (tt, ss_cold, ff_hot), those of
+mash_sine never, those of agree 0, 4, 0 times (tt, ss_cold, ff_hot). In
+mash_sine int1 peaked at 0.249 V and int2 at 0.164 V differential, and the
+fitted tone left a second harmonic of -89.8 dBc and a third of -95.2 dBc.
+The rows and review items still open stand in signoff/pending with their
+figures, and CI prints that list after every run.
 
 ### 2.1 Model and agreement
 
@@ -213,21 +214,21 @@ The modulator benches run with reltol 2e-4, trtol 50, chgtol 3e-15 and KLU,
 with a first maximum step of 100 ns. The small chgtol and trtol are needed
 by the comparators, which otherwise decided inputs of several mV the wrong
 way (design notes, 2.8 and 5.7). `make reltol_check` runs 256 cycles of the
--6 dBFS tone at tt with these settings and with a reference at reltol
-2e-5, trtol 7, chgtol 3e-16 and a 10 ns maximum step. Its run on commit
-75d3569, whose circuits and chunk settings equal those of 15145a8, found no
-differing bit or code in the 256 record cycles, V1 within 0.0168 % of full
-scale, and the same e1_leak (0.0055) in both. The bench settings took
-2.03 s of CPU per cycle and the reference 11.1 s. mash_sine records one
-tone period of 1024 cycles with the tone in bin 1. It fits DC and the
-first three harmonics at the known frequency under a Tukey weight,
-subtracts DC and the tone, and reads bins 1 to 4 of the residual under a
-periodic Hann window as noise and distortion (design notes, 5.4). On the
-equation model without noise, the 1024-cycle record of the ideal
-modulator reads 85.6, 81.4, 89.4, 87.2 and 93.3 dB at input offsets of 0,
-+1, -1, +5 and -5 mV, because the 1-bit second stage is tonal and the
-record holds a few noise bins (model.sweep.offset_spread on commit
-b921864), so the transistor figure carries a spread of several dB.
+-6 dBFS tone at tt with these settings and with a reference at reltol 2e-5,
+trtol 7, chgtol 3e-16 and a 10 ns maximum step. Its run on commit 75d3569,
+whose circuits and chunk settings equal those of 15145a8, found no differing
+bit or code in the 256 record cycles, V1 within 0.0168 % of full scale, and
+the same e1_leak (0.0055) in both. The bench settings took 2.03 s of CPU per
+cycle and the reference 11.1 s. mash_sine records one tone period of 1024
+cycles with the tone in bin 1. It fits DC and the first three harmonics at
+the known frequency under a Tukey weight, subtracts DC and the tone, and
+reads bins 1 to 4 of the residual under a periodic Hann window as noise and
+distortion (design notes, 5.4). On the equation model without noise, the
+1024-cycle record of the ideal modulator reads 85.6, 81.4, 89.4, 87.2 and
+93.3 dB at input offsets of 0, +1, -1, +5 and -5 mV, because the 1-bit
+second stage is tonal and the record holds a few noise bins
+(model.sweep.offset_spread on commit b921864), so the transistor figure
+carries a spread of several dB.
 
 The pole benches integrate with trap at reltol 1e-3 (chgtol 1e-16 in pole1,
 1e-18 in pole2). Against the same decks at reltol 1e-4 and chgtol 1e-18,
