@@ -363,33 +363,33 @@ Verilog, Yosys, the OpenROAD flow under $FLOW_HOME and the IHP SG13G2 PDK
 under $PDK_ROOT, and Python 3 with numpy, scipy, matplotlib, pytest and
 klayout.
 
-Several make targets run outside CI, and their results are recorded here
-and in the design review. `make chunk_check` compares a 64-cycle modulator
-run at tt with the same run split into two chunks, and `make reltol_check`
+Several make targets run outside CI, and their results are recorded here and
+in the design review. `make chunk_check` compares a 64-cycle modulator run
+at tt with the same run split into two chunks, and `make reltol_check`
 compares 256 cycles at the benches' tolerances with a tenfold tighter
 reference (section 2.3). `make alt_y1` drives int2 with a forced y1 pattern
 and shows which pairing of y1 and V1 its step follows. On commit 1c360e7 at
-tt it fitted int2's step with 0.19 mV rms for the designed pairing and
-59.6 mV for the pairing one cycle off, with gains of 0.166 on y1 Vref and
--0.501 on V1 against 1/6 and -1/2. `make crossings` gives the table of
-section 2.5. `make latch_timing` measures each latch's output delay after
-its clock edge and the clock generator's gaps at the three corners and at
-the fastest and slowest crossings (crossings/latch_timing.toml). Its run
-of commit f91fb36 found the fastest latch at ff, 1.32 V, 0 °C with 1.44 ns
-(y1) and 1.46 ns (y2) and the slowest at ss, 1.08 V, 85 °C with 3.53 ns,
-so the combiner's SDC takes 1.4 ns as its minimum input delay and 20 ns as
-its maximum. The gap from p1d falling to p2 rising was 2.6, 4.2 and
-2.0 ns (tt, ss_cold, ff_hot), and the configuration's four rows passed.
-That run ended in SIGNOFF FAIL only because the project then lacked the
-copies of two locked files, whose lock check now passes. `make fault_y1_select` runs mash_dc at the three corners on a
-copy whose int2 y1 selects are tied off. On a copy of the tree between
-commits 0b2d2b9 and 5b498b0, e1_leak read 1.401, 1.402 and 1.397 (tt,
-ss_cold, ff_hot) against the 0.1 limit, so transistor_cancellation fails at
-every corner as it must. `make sndr_sweep` runs the model bench at the
-three corners and sweeps the model's SNDR from -80 to 0 dBFS, `make plots
-RUN=folder` draws the datasheet's plots from a sign-off run folder, and
-`make combiner_mash_dc` remakes the combiner bench's case from a mash_dc
-run.
+tt it fitted int2's step with 0.19 mV rms for the designed pairing and 59.6
+mV for the pairing one cycle off, with gains of 0.166 on y1 Vref and -0.501
+on V1 against 1/6 and -1/2. `make crossings` gives the table of section 2.5.
+`make latch_timing` measures each latch's output delay after its clock edge
+and the clock generator's gaps at the three corners and at the fastest and
+slowest crossings (crossings/latch_timing.toml). Its run of commit f91fb36
+found the fastest latch at ff, 1.32 V, 0 °C with 1.44 ns (y1) and 1.46 ns
+(y2) and the slowest at ss, 1.08 V, 85 °C with 3.53 ns, so the combiner's
+SDC takes 1.4 ns as its minimum input delay and 20 ns as its maximum. The
+gap from p1d falling to p2 rising was 2.6, 4.2 and 2.0 ns (tt, ss_cold,
+ff_hot), and the configuration's four rows passed. That run ended in SIGNOFF
+FAIL only because the project then lacked the copies of two locked files,
+whose lock check now passes. `make fault_y1_select` runs mash_dc at the
+three corners on a copy whose int2 y1 selects are tied off. On a copy of the
+tree between commits 0b2d2b9 and 5b498b0, e1_leak read 1.401, 1.402 and
+1.397 (tt, ss_cold, ff_hot) against the 0.1 limit, so
+transistor_cancellation fails at every corner as it must. `make sndr_sweep`
+runs the model bench at the three corners and sweeps the model's SNDR from
+-80 to 0 dBFS, `make plots RUN=folder` draws the datasheet's plots from a
+sign-off run folder, and `make combiner_mash_dc` remakes the combiner
+bench's case from a mash_dc run.
 
 ## 4 Repository
 
