@@ -2,7 +2,6 @@
 # test_stability_run.py  ngspice runner of the stability bench
 # ----------------------------------------------------------------------------
 
-import importlib.util
 import pathlib
 import sys
 
@@ -11,16 +10,8 @@ import pytest
 BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-stability = load("stability")
-post = load("stability_post")
+import stability  # noqa: E402
+import stability_post as post  # noqa: E402
 
 DIVIDER = """* divider
 v1 in 0 1
