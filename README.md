@@ -338,8 +338,11 @@ modes wait for it. Two earlier clean-clone runs of this work were not
 green. The run of commit deef3bc showed the stability bench failing at tt
 and was stopped (design notes, 5.10), and the run of commit 1e39255 met
 every row but missed the cascode-bias fault at ff_hot (design notes, 5.11).
-Commits after 15145a8 change the documents, the plots and the pending
-list only.
+Commits after 15145a8 change the documents, the plots, the pending list
+and the imports of one test file only. On a clean clone of the last of
+them, `make netlists layout test` passed (551 tests, two listed misses),
+and `signoff validate` and `signoff lock` passed. The full run was not
+repeated there.
 
 ## 3 Use
 
