@@ -486,17 +486,8 @@ def netlist_nodes(top_lines, library):
 
 def top_lines(*texts):
     """Top-level element lines of texts, subcircuit bodies left out."""
-    lines, depth = [], 0
-    for text in texts:
-        for line in _joined(text):
-            word = line.split()[0].lower()
-            if word == ".subckt":
-                depth += 1
-            elif word == ".ends":
-                depth = max(depth - 1, 0)
-            elif depth == 0 and not word.startswith("."):
-                lines.append(line)
-    return lines
+    return [line for text in texts for line in _statements(text)
+            if not line.startswith(".")]
 
 
 def state_nodes(netlist, top, input_lines):
