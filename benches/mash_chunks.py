@@ -309,7 +309,7 @@ _GROUND = {"0", "gnd", "gnd!"}
 def _statements(text):
     """Top-level netlist statements, continuation lines joined, subcircuits left out."""
     statements, depth = [], 0
-    for statement in _joined(text):
+    for statement in joined_lines(text):
         word = statement.split()[0].lower()
         if word == ".subckt":
             depth += 1
@@ -386,7 +386,7 @@ TERMINALS = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "e": 4, "g"
              "f": 2, "h": 2, "m": 4, "q": 3, "j": 3, "s": 4, "w": 2, "k": 0}
 
 
-def _joined(text):
+def joined_lines(text):
     """Netlist lines with continuations joined and comments dropped."""
     joined = []
     for raw in text.splitlines():
@@ -405,7 +405,7 @@ def subcircuits(*texts):
     """Subcircuit name -> (ports, body lines) of every .subckt in texts."""
     library, stack = {}, []
     for text in texts:
-        for line in _joined(text):
+        for line in joined_lines(text):
             word = line.split()[0].lower()
             if word == ".subckt":
                 tokens = line.split()

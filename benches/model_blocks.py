@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from mash_chunks import run_ngspice  # noqa: E402
+from mash_chunks import joined_lines, run_ngspice  # noqa: E402
 from model import cds, mash  # noqa: E402
 from model.measure import settling_error_pct  # noqa: E402
 from model.measure import phase_ends, sample_at  # noqa: E402
@@ -95,16 +95,6 @@ def extracted_nodes(line, netlist_text, others):
     return _INNER_NODE.sub(rename, extracted_ic(line, netlist_text, others))
 
 
-def _joined(lines):
-    joined = []
-    for line in lines:
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line)
-    return joined
-
-
 def compose(body, header, netlist, root=ROOT):
     """A bench deck with sign-off's header and cell netlist.
 
@@ -120,7 +110,7 @@ def compose(body, header, netlist, root=ROOT):
         raise BlockError("empty deck")
     out = [lines[0], f".include {header}", f".include {netlist}"]
     others = set()
-    for line in _joined(lines[1:]):
+    for line in joined_lines("\n".join(lines[1:])):
         words = [word for word in line.split() if "=" not in word]
         if words and words[0].lower().startswith("x") and words[-1].lower() not in defined:
             others.add(words[0].lower())
