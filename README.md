@@ -339,8 +339,10 @@ green. The run of commit deef3bc showed the stability bench failing at tt
 and was stopped (design notes, 5.10), and the run of commit 1e39255 met
 every row but missed the cascode-bias fault at ff_hot (design notes, 5.11).
 Commits after 15145a8 change the documents, the plots, the pending list
-and the imports of one test file only. On a clean clone of the last of
-them, `make netlists layout test` passed (551 tests, two listed misses),
+and the imports of one test file, and let two netlist readers share one
+continuation-line joiner (the model bench's composed settle, settle2,
+noise and gain decks were compared with those of the earlier code and are
+identical). On a clean clone of the last of them, `make netlists layout test` passed (551 tests, two listed misses),
 and `signoff validate` and `signoff lock` passed. The full run was not
 repeated there.
 
